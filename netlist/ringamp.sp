@@ -1,0 +1,43 @@
+* Actively biased ring amplifier
+* wi sets the input inverter and wo the output stage, so each stage scales them to its load.
+.subckt ringamp sum out az az_n en en_n vdd vss wi=4 wo=4
+
+* auto-zero capacitor
+* 4 units (200 fF): its kT/C stays near 170 uV at 85 C, and the 9 fF inverter gate takes 4 % of the error
+xcaz0 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcaz1 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcaz2 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcaz3 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* input inverter
+* minimum length keeps the node v1 fast, a gain near 10 is traded for stability at ss_cold
+* wi = 4 draws about 100 uA at tt and 30 uA at ss_cold while shorted
+xm1n v1 g vss vss sky130_fd_pr__nfet_01v8 w={wi} l=0.15 ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58} ps={2*wi+0.58}
+xm1p v1 g vdd vdd sky130_fd_pr__pfet_01v8 w={2*wi} l=0.15 ad={0.58*wi} as={0.58*wi} pd={4*wi+0.58} ps={4*wi+0.58}
+
+* auto-zero switch
+* low-threshold pair: the trip point sits mid-rail, where a 1.8 V pair barely conducts at ss_cold
+* minimum size: its charge lands on 200 fF and stays below 1 mV
+xsazn g az v1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsazp g az_n v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* second stage
+* 1 um and 0.5 um keep the ratio of the input inverter, so its trip point tracks over corners
+xm2p vcp v1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* back-to-back bias pair between the second-stage drains
+* the 2 um NMOS sets about 0.8 V between vcp and vcn at tt, so both output devices idle near 50 nA
+* the short PMOS keeps vcp free to fall and turn the output PMOS on hard
+xmbp x vss vcp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbn x vdd vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output stage held off outside amplification
+xsvcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsvcn vcn en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output stage
+* wo = 4 slews stage 1 by 0.6 V within 20 ns at ss_cold, the NMOS at half width matches its pull
+xm3p out vcp vdd vdd sky130_fd_pr__pfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+xm3n out vcn vss vss sky130_fd_pr__nfet_01v8 w={wo/2} l=0.15 ad={0.145*wo} as={0.145*wo} pd={wo+0.58} ps={wo+0.58}
+.ends ringamp

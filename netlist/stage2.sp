@@ -1,0 +1,61 @@
+* Second pipeline stage
+.subckt stage2 vin out vrefp vcm vrefn th_hi th_lo ps ps_n pse pse_n pa pa_n hi lo vdd vss
+
+* input sampling switch
+* low-threshold 2 um and 4 um: the previous ring amplifier drives vin, 200 fF settles within 2 ns at ss_cold
+xinn vin ps bs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp vin ps_n bs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* join the feedback capacitor to the input while sampling
+* low-threshold 2 um and 4 um: 2 kOhm at ss_cold mid-rail
+xjn bs ps bf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjp bs ps_n bf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sampling capacitor Cs, 2 units, top plates on the summing node
+xcs0 sum bs sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcs1 sum bs sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* feedback capacitor Cf, 2 units
+xcf0 sum bf sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf1 sum bf sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* summing-node switch to VCM, opened first on the early phase
+* minimum low-threshold pair, still 20 kOhm at ss_cold
+xsn sum pse vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ring amplifier, auto-zeroed on the early phase and enabled only while amplifying
+xamp sum out pse pse_n pa pa_n vdd vss ringamp wi=2 wo=2
+
+* feedback switch, closed while amplifying
+* 2 um and 4 um: 2 kOhm in series with the feedback capacitor is far inside the window
+xfn bf pa out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfp bf pa_n out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output reset to VCM while sampling
+* the amplifier then slews at most 0.6 V
+xrn out ps vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrp out ps_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* reference selection for Cs
+xdac hi lo pa bs vrefp vcm vrefn vdd vss dac_switch
+
+* comparator clock from the early phase
+* fires after the summing node floats, while the stage ahead still drives vin
+xck1n ck1 pse_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xck1p ck1 pse_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xck2n ckc ck1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xck2p ckc ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sub-ADC comparators
+xchi vin th_hi ckc hi hi_n vdd vss strongarm
+xclo th_lo vin ckc lo lo_n vdd vss strongarm
+
+* estimated wire loads
+* summing node kept short, bottom plates include the MIM plate to substrate
+cw_sum sum vss 5f
+cw_bs bs vss 8f
+cw_bf bf vss 8f
+cw_out out vss 15f
+cw_ckc ckc vss 5f
+.ends stage2
