@@ -3,8 +3,12 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test-logic test-scripts
+.PHONY: all rtl staircase test test-logic test-scripts signoff plots
+
+all: rtl
 
 rtl: build/rtl/correction_cosim.vvp
 
@@ -16,8 +20,27 @@ build/tests/correction_tb.vvp: tests/correction_tb.sv rtl/correction.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
+# converter staircase at the typical corner
+staircase: rtl
+	$(SIGNOFF) sim signoff/thrush_ring.toml staircase --corner tt
+
+# everything that CI runs
+test: test-scripts test-logic signoff
+
 test-logic: build/tests/correction_tb.vvp
 	$(VVP) -n $<
 
 test-scripts:
 	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# datasheet plots from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/thrush_ring doc/plots

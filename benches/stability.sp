@@ -69,7 +69,7 @@ vdzo6 dzo6 0 0.9
 .csparam tstop={tstop}
 
 .control
-save v(r1) v(r2) v(r6) v(phi1e) v(phi2e) v(vdd) i(vdzo1) i(vdzo2) i(vdzo6)
+save v(r1) v(r2) v(r6) v(phi1e) v(phi2e) v(vdd) v(xs2.ckc) v(xs3.ckc) v(fck) i(vdzo1) i(vdzo2) i(vdzo6)
 * the analysis runs here, so that batch mode does not run it a second time
 tran 0.1n $&tstop
 let half = v(vdd)[0] / 2
@@ -101,6 +101,40 @@ while k <= 5
 end
 let ringing = 1000 * ringing
 echo "ringing_mv = $&ringing"
+
+* comparator input drift: how far each residue moves in the 3 ns after the comparators that
+* read it are clocked (stage 2 reads r1, stage 3 reads r2, the flash reads r6)
+let drift = 0
+let k = 2
+while k <= 5
+  meas tran tck2 when v(xs2.ckc)=$&half rise=$&k
+  meas tran tck3 when v(xs3.ckc)=$&half rise=$&k
+  meas tran tckf when v(fck)=$&half rise=$&k
+  let tck2b = tck2 + 3e-9
+  let tck3b = tck3 + 3e-9
+  let tckfb = tckf + 3e-9
+  meas tran r1a find v(r1) at=$&tck2
+  meas tran r1b find v(r1) at=$&tck2b
+  meas tran r2a find v(r2) at=$&tck3
+  meas tran r2b find v(r2) at=$&tck3b
+  meas tran r6a find v(r6) at=$&tckf
+  meas tran r6b find v(r6) at=$&tckfb
+  let d1 = 1000 * abs(r1b - r1a)
+  let d2 = 1000 * abs(r2b - r2a)
+  let d6 = 1000 * abs(r6b - r6a)
+  echo "edge $&k: r1 moves $&d1 mV, r2 $&d2 mV, r6 $&d6 mV"
+  if d1 > drift
+    let drift = d1
+  end
+  if d2 > drift
+    let drift = d2
+  end
+  if d6 > drift
+    let drift = d6
+  end
+  let k = k + 1
+end
+echo "drift_mv = $&drift"
 
 * dead zone: the summing-node span where the net output current is too small to move the
 * stage's own load by 1 mV in 20 ns (300 fF, 150 fF and 40 fF give 15 nA, 7.5 nA and 2 nA)
