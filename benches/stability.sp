@@ -102,7 +102,7 @@ end
 let ringing = 1000 * ringing
 echo "ringing_mv = $&ringing"
 
-* comparator input drift: how far each residue moves in the 3 ns after the comparators that
+* comparator input drift: how far each residue moves in the 1 ns after the comparators that
 * read it are clocked (stage 2 reads r1, stage 3 reads r2, the flash reads r6)
 let drift = 0
 let k = 2
@@ -110,9 +110,9 @@ while k <= 5
   meas tran tck2 when v(xs2.ckc)=$&half rise=$&k
   meas tran tck3 when v(xs3.ckc)=$&half rise=$&k
   meas tran tckf when v(fck)=$&half rise=$&k
-  let tck2b = tck2 + 3e-9
-  let tck3b = tck3 + 3e-9
-  let tckfb = tckf + 3e-9
+  let tck2b = tck2 + 1e-9
+  let tck3b = tck3 + 1e-9
+  let tckfb = tckf + 1e-9
   meas tran r1a find v(r1) at=$&tck2
   meas tran r1b find v(r1) at=$&tck2b
   meas tran r2a find v(r2) at=$&tck3
