@@ -47,25 +47,22 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 .control
 save all
 
-* amplifier noise at the stage output, 10 kHz to 10 GHz, divided by the stage gain of 2
+* raw values for the post script, printed to 12 digits
+set numdgt = 12
+
+* amplifier noise at the stage output, 10 kHz to 10 GHz
 noise v(r1) vvcm dec 20 10k 10g
 setplot noise2
-let amplifier = 1e6 * onoise_total / 2
-echo "amplifier_uv = $&amplifier"
-set amplifier = $&amplifier
+let raw_onoise_v = onoise_total
+print raw_onoise_v
 
 * unit capacitance from its admittance at 1 MHz
 ac lin 1 1meg 1meg
-let cunit = abs(imag(i(vunit))) / (2 * pi * 1e6)
+let raw_cunit_f = abs(imag(i(vunit))) / (2 * pi * 1e6)
+print raw_cunit_f
 
-* sampling kT/C on Cs and Cf, and auto-zero kT/C on C_AZ, both taken at the input
-let kelvin = 273.15 + @rsrc[temp]
-let boltzmann = 1.380649e-23
-let sampling = 1e6 * sqrt(boltzmann * kelvin / (8 * cunit))
-let autozero = 1e6 * sqrt(boltzmann * kelvin / (4 * cunit))
-echo "sampling_uv = $&sampling"
-echo "autozero_uv = $&autozero"
-let total = sqrt($amplifier^2 + sampling^2 + autozero^2)
-echo "input_uv = $&total"
+* simulation temperature for the kT/C terms
+let raw_temp_c = @rsrc[temp]
+print raw_temp_c
 .endc
 .end

@@ -48,51 +48,10 @@ cload r2 0 120f
 save v(r1) v(phi1e) v(phi2) v(phi2e) v(vin) v(vdd) v(hi1) v(lo1) v(vrefp) v(vcm) v(vrefn)
 * the analysis runs here, so that batch mode does not run it a second time
 tran 0.1n $&tstop
-let half = v(vdd)[0] / 2
 
-* amplification k starts as phi2 rises, and stage 2 samples as phi2e falls
-* the residue error is taken against 2 vin - VDAC, with vin as stage 1 sampled it (phi1e falling)
-* and VDAC as the stage decided
-let worst = 0
-let low = 1e9
-let high = -1e9
-let k = 2
-while k <= 5
-  meas tran tstart when v(phi2)=$&half rise=$&k
-  meas tran tsample when v(phi2e)=$&half td=$&tstart fall=1
-  let t40 = tstart + 40e-9
-  meas tran early find v(r1) at=$&t40
-  meas tran final find v(r1) at=$&tsample
-  meas tran tsampled when v(phi1e)=$&half fall=$&k
-  meas tran held find v(vin) at=$&tsampled
-  meas tran above find v(hi1) at=$&tsample
-  meas tran below find v(lo1) at=$&tsample
-  meas tran refp find v(vrefp) at=$&tsample
-  meas tran refm find v(vcm) at=$&tsample
-  meas tran refn find v(vrefn) at=$&tsample
-  let dac = refm
-  if above > half
-    let dac = refp
-  end
-  if below > half
-    let dac = refn
-  end
-  let err = 1000 * abs(early - final)
-  let residue = 1000 * (final - (2 * held - dac))
-  echo "conversion $&k: input $&held V, residue $&final V, 40 ns error $&err mV, residue error $&residue mV"
-  if err > worst
-    let worst = err
-  end
-  if residue < low
-    let low = residue
-  end
-  if residue > high
-    let high = residue
-  end
-  let k = k + 1
-end
-echo "error_mv = $&worst"
-let spread = high - low
-echo "spread_mv = $&spread"
+* waveforms for the post script, on the simulator's own time points
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt v(r1) v(phi1e) v(phi2) v(phi2e) v(vin) v(vdd) v(hi1) v(lo1) v(vrefp) v(vcm) v(vrefn)
 .endc
 .end

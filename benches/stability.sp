@@ -72,95 +72,11 @@ vdzo6 dzo6 0 0.9
 save v(r1) v(r2) v(r6) v(phi1e) v(phi2e) v(vdd) v(xs2.ckc) v(xs3.ckc) v(fck) i(vdzo1) i(vdzo2) i(vdzo6)
 * the analysis runs here, so that batch mode does not run it a second time
 tran 0.1n $&tstop
-let half = v(vdd)[0] / 2
 
-* ringing over the last 20 ns before the next stage samples, in every conversion
-* stage 1 amplifies on phi2 and stage 2 samples it as phi2e falls
-* stages 2 and 6 amplify on phi1, and stage 3 and the flash sample them as phi1e falls
-let ringing = 0
-let k = 2
-while k <= 5
-  meas tran tend1 when v(phi2e)=$&half fall=$&k
-  let tbeg1 = tend1 - 20e-9
-  meas tran ring1 pp v(r1) from=$&tbeg1 to=$&tend1
-  meas tran tend2 when v(phi1e)=$&half fall=$&k
-  let tbeg2 = tend2 - 20e-9
-  meas tran ring2 pp v(r2) from=$&tbeg2 to=$&tend2
-  meas tran ring6 pp v(r6) from=$&tbeg2 to=$&tend2
-  echo "window $&k: stage 1 $&ring1 V, stage 2 $&ring2 V, stage 6 $&ring6 V"
-  if ring1 > ringing
-    let ringing = ring1
-  end
-  if ring2 > ringing
-    let ringing = ring2
-  end
-  if ring6 > ringing
-    let ringing = ring6
-  end
-  let k = k + 1
-end
-let ringing = 1000 * ringing
-echo "ringing_mv = $&ringing"
-
-* comparator input drift: how far each residue moves in the 3 ns after the comparators that
-* read it are clocked (stage 2 reads r1, stage 3 reads r2, the flash reads r6)
-let drift = 0
-let k = 2
-while k <= 5
-  meas tran tck2 when v(xs2.ckc)=$&half rise=$&k
-  meas tran tck3 when v(xs3.ckc)=$&half rise=$&k
-  meas tran tckf when v(fck)=$&half rise=$&k
-  let tck2b = tck2 + 3e-9
-  let tck3b = tck3 + 3e-9
-  let tckfb = tckf + 3e-9
-  meas tran r1a find v(r1) at=$&tck2
-  meas tran r1b find v(r1) at=$&tck2b
-  meas tran r2a find v(r2) at=$&tck3
-  meas tran r2b find v(r2) at=$&tck3b
-  meas tran r6a find v(r6) at=$&tckf
-  meas tran r6b find v(r6) at=$&tckfb
-  let d1 = 1000 * abs(r1b - r1a)
-  let d2 = 1000 * abs(r2b - r2a)
-  let d6 = 1000 * abs(r6b - r6a)
-  echo "edge $&k: r1 moves $&d1 mV, r2 $&d2 mV, r6 $&d6 mV"
-  if d1 > drift
-    let drift = d1
-  end
-  if d2 > drift
-    let drift = d2
-  end
-  if d6 > drift
-    let drift = d6
-  end
-  let k = k + 1
-end
-echo "drift_mv = $&drift"
-
-* dead zone: the summing-node span where the net output current is too small to move the
-* stage's own load by 1 mV in 20 ns (300 fF, 150 fF and 40 fF give 15 nA, 7.5 nA and 2 nA)
-let rate = 0.012 / 1200e-9
-let ia1 = abs(i(vdzo1))
-let ia2 = abs(i(vdzo2))
-let ia6 = abs(i(vdzo6))
-meas tran in1 when ia1=15e-9 td=200n fall=1
-meas tran out1 when ia1=15e-9 td=200n rise=1
-meas tran in2 when ia2=7.5e-9 td=200n fall=1
-meas tran out2 when ia2=7.5e-9 td=200n rise=1
-meas tran in6 when ia6=2e-9 td=200n fall=1
-meas tran out6 when ia6=2e-9 td=200n rise=1
-let deadzone1 = 1000 * rate * (out1 - in1)
-let deadzone2 = 1000 * rate * (out2 - in2)
-let deadzone6 = 1000 * rate * (out6 - in6)
-echo "deadzone_stage1_mv = $&deadzone1"
-echo "deadzone_stage2_mv = $&deadzone2"
-echo "deadzone_stage6_mv = $&deadzone6"
-let deadzone = deadzone1
-if deadzone2 > deadzone
-  let deadzone = deadzone2
-end
-if deadzone6 > deadzone
-  let deadzone = deadzone6
-end
-echo "deadzone_mv = $&deadzone"
+* waveforms for the post script, on the simulator's own time points
+set wr_singlescale
+set wr_vecnames
+wrdata stability.txt v(r1) v(r2) v(r6) v(phi1e) v(phi2e) v(vdd) v(xs2.ckc) v(xs3.ckc) v(fck)
++ i(vdzo1) i(vdzo2) i(vdzo6)
 .endc
 .end

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# Ring amplifier stability figures
+
+import argparse
+import bisect
+import sys
+
+from settling_figures import edges, logic_threshold, nth, read
+from staircase_codes import InputError, crossings, data_path, read_wrdata
+
+SIGNALS = ["r1", "r2", "r6", "phi1e", "phi2e", "vdd", "xs2.ckc", "xs3.ckc", "fck",
+           "i(vdzo1)", "i(vdzo2)", "i(vdzo6)"]
+WINDOWS = range(2, 6)
+RINGING = 20e-9
+DRIFT = 3e-9
+
+# Summing-node sweep of vsweep in stability.sp: the ramp is 10 uV/ns (12 mV over 1200 ns from
+# 200 ns), and the internal nodes follow within a few ns. Change these with the deck.
+SWEEP_RATE = 0.012 / 1200e-9
+SWEEP_START = 200e-9
+
+# The dead zone is the summing-node span where the net output current is too small to move
+# the stage's own load by 1 mV in 20 ns: 300 fF, 150 fF and 40 fF give 15 nA, 7.5 nA and 2 nA
+DEAD_ZONES = [("deadzone_stage1_mv", "i(vdzo1)", 15e-9),
+              ("deadzone_stage2_mv", "i(vdzo2)", 7.5e-9),
+              ("deadzone_stage6_mv", "i(vdzo6)", 2e-9)]
+
+
+def peak_to_peak(data, name, start, stop):
+    """Peak-to-peak of v(name) over the simulator's own points in [start, stop], as meas pp."""
+    times = data["time"]
+    first = bisect.bisect_left(times, start)
+    last = bisect.bisect_right(times, stop)
+    if last - first < 2:
+        raise InputError(f"fewer than two points of v({name}) between {start * 1e9:.1f} ns "
+                         f"and {stop * 1e9:.1f} ns")
+    values = data[name][first:last]
+    return max(values) - min(values)
+
+
+def ringing(data, threshold):
+    # Stage 1 amplifies on phi2 and stage 2 samples r1 as phi2e falls. Stages 2 and 6
+    # amplify on phi1, and stage 3 and the flash sample r2 and r6 as phi1e falls.
+    _, odd = edges(data, "phi2e", threshold)
+    _, even = edges(data, "phi1e", threshold)
+    worst = 0
+    for window in WINDOWS:
+        end1 = nth(odd, window, "falling edges of v(phi2e)")
+        end2 = nth(even, window, "falling edges of v(phi1e)")
+        ring1 = peak_to_peak(data, "r1", end1 - RINGING, end1)
+        ring2 = peak_to_peak(data, "r2", end2 - RINGING, end2)
+        ring6 = peak_to_peak(data, "r6", end2 - RINGING, end2)
+        print(f"window {window}: stage 1 {1000 * ring1:.6g} mV, stage 2 {1000 * ring2:.6g} mV, "
+              f"stage 6 {1000 * ring6:.6g} mV")
+        worst = max(worst, ring1, ring2, ring6)
+    return 1000 * worst
+
+
+def drift(data, threshold):
+    # Take how far each residue moves in the 3 ns after the comparators that read it are
+    # clocked: stage 2 reads r1, stage 3 reads r2 and the flash reads r6
+    readers = [("r1", "xs2.ckc"), ("r2", "xs3.ckc"), ("r6", "fck")]
+    clocks = {clock: edges(data, clock, threshold)[0] for _, clock in readers}
+    worst = 0
+    for edge in WINDOWS:
+        moves = []
+        for residue, clock in readers:
+            moment = nth(clocks[clock], edge, f"rising edges of v({clock})")
+            moves.append(1000 * abs(read(data, residue, moment + DRIFT) - read(data, residue, moment)))
+        print(f"edge {edge}: r1 moves {moves[0]:.6g} mV, r2 {moves[1]:.6g} mV, "
+              f"r6 {moves[2]:.6g} mV")
+        worst = max([worst] + moves)
+    return worst
+
+
+def dead_zone(data, current, limit):
+    """Sweep time spent with |current| below limit, after the sweep starts."""
+    magnitude = [abs(value) for value in data[current]]
+    rising, falling = crossings(data["time"], magnitude, limit)
+    entries = [moment for moment in falling if moment >= SWEEP_START]
+    if not entries:
+        raise InputError(f"|{current}| never falls below {limit * 1e9:g} nA after "
+                         f"{SWEEP_START * 1e9:g} ns")
+    exits = [moment for moment in rising if moment > entries[0]]
+    if not exits:
+        raise InputError(f"|{current}| falls below {limit * 1e9:g} nA at "
+                         f"{entries[0] * 1e9:.1f} ns and never rises back")
+    print(f"{current}: below {limit * 1e9:g} nA from {entries[0] * 1e9:.3f} ns "
+          f"to {exits[0] * 1e9:.3f} ns")
+    return 1000 * SWEEP_RATE * (exits[0] - entries[0])
+
+
+def measure(path):
+    data = read_wrdata(path, SIGNALS)
+    print(f"stability_figures: {len(data['time'])} rows from {path}")
+    threshold = logic_threshold(data)
+    print(f"stability_figures: logic threshold {threshold:.4f} V")
+    figures = {"ringing_mv": ringing(data, threshold), "drift_mv": drift(data, threshold)}
+    for name, current, limit in DEAD_ZONES:
+        figures[name] = dead_zone(data, current, limit)
+    figures["deadzone_mv"] = max(figures[name] for name, _, _ in DEAD_ZONES)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Ring amplifier ringing, drift and dead zones.")
+    parser.add_argument("--file", default="stability.txt")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = measure(data_path(args.file))
+    except InputError as error:
+        sys.exit(f"stability_figures: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

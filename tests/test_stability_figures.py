@@ -1,0 +1,219 @@
+# Stability post script tests
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import test_settling_figures as settling
+
+ROOT = settling.ROOT
+CASES = settling.CASES
+SCRIPT = os.path.join(ROOT, "benches", "stability_figures.py")
+PERIOD = settling.PERIOD
+NS = settling.NS
+STOP = 5.75 * PERIOD
+COLUMNS = ["r1", "r2", "r6", "phi1e", "phi2e", "vdd", "xs2.ckc", "xs3.ckc", "fck",
+           "i(vdzo1)", "i(vdzo2)", "i(vdzo6)"]
+
+# Peak-to-peak in the last 20 ns of each window, and the move 3 ns after each comparator
+# clock, in mV; windows 1 and 6 lie outside the measured ones
+RINGING = {"r1": {1: 5.0, 2: 0.89, 3: 0.36, 4: 0.37, 5: 0.82, 6: 5.0},
+           "r2": {1: 5.0, 2: 0.12, 3: 0.08, 4: 0.07, 5: 0.13},
+           "r6": {1: 5.0, 2: 0.05, 3: 0.02, 4: 0.03, 5: 0.04}}
+MOVES = {"r1": {1: 300.0, 2: 89.0, 3: -138.0, 4: 139.0, 5: 95.0, 6: 300.0},
+         "r2": {1: 300.0, 2: -95.0, 3: 79.0, 4: 78.0, 5: 82.0},
+         "r6": {1: 300.0, 2: 63.0, 3: 57.0, 4: -99.0, 5: 98.0}}
+
+# Dead-zone widths in mV, and the current limit of each amplifier
+DEAD_ZONES = {"i(vdzo1)": 0.4, "i(vdzo2)": 0.6, "i(vdzo6)": 0.2}
+LIMITS = {"i(vdzo1)": 15e-9, "i(vdzo2)": 7.5e-9, "i(vdzo6)": 2e-9}
+SWEEP_RATE = 0.012 / 1200e-9
+
+
+def residue(record, column, end, clock, ring, move):
+    """Ringing of ring mV inside [end - 20 ns, end] with its top 0.4 ns after the start,
+    a 20 mV bump 1 ns before the start, and a move of move mV over the 3 ns after the
+    comparator clock."""
+    for moment, level in ((end - 30 * NS, 0.9), (end - 21 * NS, 0.92), (end - 20.2 * NS, 0.9),
+                          (end - 19.6 * NS, 0.9 + ring / 2000), (end - 19 * NS, 0.9),
+                          (end - 12 * NS, 0.9), (end - 8 * NS, 0.9 - ring / 2000),
+                          (end - 4 * NS, 0.9), (clock, 0.9), (clock + 3 * NS, 0.9 + move / 1000),
+                          (end + 20 * NS, 0.9)):
+        record.ramp(column, moment, level)
+
+
+def sweep_current(record, column, zone, never_below=False, never_back=False):
+    """Below its limit for a short dip before the sweep starts, then through zero at
+    600 ns with the slope that gives a dead zone of zone mV."""
+    limit = LIMITS[column]
+    record.hold(column, limit / 4)
+    for moment, level in ((150 * NS, 60e-9), (170 * NS, 0.0), (190 * NS, 60e-9)):
+        record.ramp(column, moment, level)
+    if never_below:
+        return
+    span = 1.5 * zone / 1000 / SWEEP_RATE
+    record.ramp(column, 600 * NS - span, 3 * limit)
+    if never_back:
+        record.ramp(column, 600 * NS, 0.0)
+    else:
+        record.ramp(column, 600 * NS + span, -3 * limit)
+
+
+def stability_record(path, ringing=RINGING, moves=MOVES, zones=DEAD_ZONES, supply=1.8,
+                     never_below=None, never_back=None, stop=STOP, drop=None):
+    """Stage 1 window k ends at the k-th phi2e falling edge, (k - 1) T + 101 ns, and
+    xs2.ckc rises 0.5 ns later. Stage 2 and 6 windows end at the k-th phi1e falling
+    edge, k T + 1 ns, and xs3.ckc and fck rise 0.5 ns and 1 ns later."""
+    record = settling.Record(stop)
+    for column in COLUMNS:
+        record.hold(column, 0.0)
+    for column in ("r1", "r2", "r6"):
+        record.hold(column, 0.9)
+    record.hold("phi2e", supply)
+    record.hold("vdd", supply)
+
+    # Clock phases and comparator clocks
+    for cycle in range(6):
+        start = cycle * PERIOD
+        record.step("phi2e", start + 101 * NS, 0.0)
+        record.step("xs2.ckc", start + 101.5 * NS, supply)
+        record.step("phi1e", start + 104.5 * NS, supply)
+        record.step("xs2.ckc", start + 150 * NS, 0.0)
+        record.step("phi1e", start + 201 * NS, 0.0)
+        record.step("xs3.ckc", start + 201.5 * NS, supply)
+        record.step("fck", start + 202 * NS, supply)
+        record.step("phi2e", start + 204.5 * NS, supply)
+        record.step("xs3.ckc", start + 250 * NS, 0.0)
+        record.step("fck", start + 250 * NS, 0.0)
+
+    # Residues
+    for window, ring in ringing["r1"].items():
+        end = (window - 1) * PERIOD + 101 * NS
+        residue(record, "r1", end, end + 0.5 * NS, ring, moves["r1"][window])
+    for column, delay in (("r2", 0.5 * NS), ("r6", 1 * NS)):
+        for window, ring in ringing[column].items():
+            end = window * PERIOD + 1 * NS
+            residue(record, column, end, end + delay, ring, moves[column][window])
+
+    # Dead-zone sweep currents
+    for column, zone in zones.items():
+        sweep_current(record, column, zone, never_below=column == never_below,
+                      never_back=column == never_back)
+
+    record.write(path, [column for column in COLUMNS if column != drop])
+
+
+class StabilityFiguresTest(unittest.TestCase):
+
+    def setUp(self):
+        self.directory = tempfile.TemporaryDirectory()
+        self.addCleanup(self.directory.cleanup)
+        self.path = os.path.join(self.directory.name, "stability.txt")
+
+    def run_script(self, *arguments, directory=None):
+        environment = dict(os.environ, SIGNOFF_DIR=directory or self.directory.name)
+        return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT,
+                              env=environment, capture_output=True, text=True)
+
+    def figures_of(self, **record):
+        stability_record(self.path, **record)
+        result = self.run_script()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        self.assertEqual(sorted(figures), ["deadzone_mv", "deadzone_stage1_mv",
+                                           "deadzone_stage2_mv", "deadzone_stage6_mv",
+                                           "drift_mv", "ringing_mv"], result.stdout)
+        self.output = result.stdout
+        return {name: float(value) for name, value in figures.items()}
+
+    def assert_fails(self, result, reason):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
+        self.assertIn(reason, result.stderr)
+        self.assertNotIn("_mv =", result.stdout)
+
+    def test_known_answer(self):
+        figures = self.figures_of()
+        self.assertAlmostEqual(figures["ringing_mv"], 0.89, places=5)
+        self.assertAlmostEqual(figures["drift_mv"], 139.0, places=3)
+        self.assertAlmostEqual(figures["deadzone_stage1_mv"], 0.4, places=5)
+        self.assertAlmostEqual(figures["deadzone_stage2_mv"], 0.6, places=5)
+        self.assertAlmostEqual(figures["deadzone_stage6_mv"], 0.2, places=5)
+        self.assertAlmostEqual(figures["deadzone_mv"], 0.6, places=5)
+
+    def test_window_and_edge_lines(self):
+        self.figures_of()
+        self.assertIn("window 2: stage 1 0.89 mV, stage 2 0.12 mV, stage 6 0.05 mV", self.output)
+        self.assertIn("window 5: stage 1 0.82 mV, stage 2 0.13 mV, stage 6 0.04 mV", self.output)
+        self.assertIn("edge 3: r1 moves 138 mV, r2 79 mV, r6 57 mV", self.output)
+        self.assertIn("edge 4: r1 moves 139 mV, r2 78 mV, r6 99 mV", self.output)
+        self.assertNotIn("window 1:", self.output)
+        self.assertNotIn("window 6:", self.output)
+
+    def test_worst_ringing_in_both_orders(self):
+        cases = [("r1", 2, "r6", 5), ("r6", 5, "r1", 2), ("r2", 3, "r1", 4), ("r1", 4, "r2", 3)]
+        for worst, window, second, other in cases:
+            with self.subTest(worst=worst, window=window):
+                ringing = {column: dict(windows) for column, windows in RINGING.items()}
+                ringing[worst][window] = 0.95
+                ringing[second][other] = 0.93
+                self.assertAlmostEqual(self.figures_of(ringing=ringing)["ringing_mv"], 0.95,
+                                       places=5)
+
+    def test_worst_drift_in_both_orders(self):
+        cases = [("r1", 2, "r6", 5), ("r6", 5, "r1", 2), ("r2", 4, "r6", 3), ("r6", 3, "r2", 4)]
+        for worst, edge, second, other in cases:
+            for sign in (1, -1):
+                with self.subTest(worst=worst, edge=edge, sign=sign):
+                    moves = {column: dict(edges) for column, edges in MOVES.items()}
+                    moves[worst][edge] = sign * 150.0
+                    moves[second][other] = -sign * 145.0
+                    self.assertAlmostEqual(self.figures_of(moves=moves)["drift_mv"], 150.0,
+                                           places=3)
+
+    def test_worst_dead_zone_in_both_orders(self):
+        for widths in ((0.6, 0.4, 0.2), (0.2, 0.4, 0.6), (0.4, 0.6, 0.2), (0.2, 0.6, 0.4)):
+            with self.subTest(widths=widths):
+                zones = dict(zip(DEAD_ZONES, widths))
+                figures = self.figures_of(zones=zones)
+                self.assertAlmostEqual(figures["deadzone_stage1_mv"], widths[0], places=5)
+                self.assertAlmostEqual(figures["deadzone_stage2_mv"], widths[1], places=5)
+                self.assertAlmostEqual(figures["deadzone_stage6_mv"], widths[2], places=5)
+                self.assertAlmostEqual(figures["deadzone_mv"], 0.6, places=5)
+
+    def test_threshold_follows_supply(self):
+        figures = self.figures_of(supply=1.6)
+        self.assertAlmostEqual(figures["ringing_mv"], 0.89, places=5)
+        self.assertAlmostEqual(figures["drift_mv"], 139.0, places=3)
+
+    def test_current_never_below_limit(self):
+        stability_record(self.path, never_below="i(vdzo2)")
+        self.assert_fails(self.run_script(), "|i(vdzo2)| never falls below 7.5 nA")
+
+    def test_current_never_back_above_limit(self):
+        stability_record(self.path, never_back="i(vdzo6)")
+        self.assert_fails(self.run_script(), "never rises back")
+
+    def test_too_few_windows(self):
+        stability_record(self.path, stop=4.4 * PERIOD)
+        self.assert_fails(self.run_script(), "falling edges of v(phi2e)")
+
+    def test_missing_file(self):
+        self.assert_fails(self.run_script(), "no data file")
+
+    def test_empty_file(self):
+        self.assert_fails(self.run_script("--file", "empty.txt", directory=CASES), "empty")
+
+    def test_garbled_file(self):
+        self.assert_fails(self.run_script("--file", "stability_garbled.txt", directory=CASES),
+                          "not numeric")
+
+    def test_missing_column(self):
+        stability_record(self.path, drop="i(vdzo6)")
+        self.assert_fails(self.run_script(), "i(vdzo6)")
+
+
+if __name__ == "__main__":
+    unittest.main()
