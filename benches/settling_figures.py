@@ -11,6 +11,13 @@ SIGNALS = ["r1", "phi1e", "phi2", "phi2e", "vin", "vdd", "hi1", "lo1", "vrefp", 
 CONVERSIONS = range(2, 6)
 EARLY = 40e-9
 
+# The next stage samples as its early phase falls. Its switches and comparators kick r1 by
+# tens of millivolts while that edge passes, which belongs to the next stage's sample, not to
+# this stage's settling. So the sampling instant is where the edge leaves 90 % of vdd, and the
+# residue there is the last simulator point before it: interpolating across the 0.1 ns step
+# that holds the edge would mix the kick in.
+EDGE_START = 0.9
+
 
 def logic_threshold(data):
     """Half of v(vdd) at the first time point."""
@@ -47,6 +54,16 @@ def read(data, name, moment):
     return value_at(times, data[name], moment)
 
 
+def read_before(data, name, moment):
+    """v(name) at the last simulator point at or before a moment, inside the record only."""
+    times = data["time"]
+    index = bisect.bisect_right(times, moment) - 1
+    if index < 0 or moment > times[-1]:
+        raise InputError(f"v({name}) is needed at {moment * 1e9:.1f} ns, the data runs from "
+                         f"{times[0] * 1e9:.1f} ns to {times[-1] * 1e9:.1f} ns")
+    return data[name][index]
+
+
 def reference(data, threshold, moment):
     """VDAC as the stage decided it, read at the stage-2 sampling instant."""
     high = read(data, "hi1", moment) > threshold
@@ -66,19 +83,19 @@ def measure(path):
     print(f"settling_figures: {len(data['time'])} rows from {path}")
     threshold = logic_threshold(data)
     amplify, _ = edges(data, "phi2", threshold)
-    _, handover = edges(data, "phi2e", threshold)
-    _, sampled = edges(data, "phi1e", threshold)
+    _, handover = edges(data, "phi2e", EDGE_START * 2 * threshold)
+    _, sampled = edges(data, "phi1e", EDGE_START * 2 * threshold)
     print(f"settling_figures: logic threshold {threshold:.4f} V")
 
     # Amplification k starts as phi2 rises, and stage 2 samples r1 as phi2e next falls.
     # The residue is compared with 2 vin - VDAC, where vin is the input that stage 1
-    # held at the k-th phi1e falling edge.
+    # held as the k-th phi1e falling edge began.
     errors, residues = [], []
     for conversion in CONVERSIONS:
         start = nth(amplify, conversion, "rising edges of v(phi2)")
         sample = first_after(handover, start, "falling edge of v(phi2e)")
         early = read(data, "r1", start + EARLY)
-        final = read(data, "r1", sample)
+        final = read_before(data, "r1", sample)
         held = read(data, "vin", nth(sampled, conversion, "falling edges of v(phi1e)"))
         error = 1000 * abs(early - final)
         residue = 1000 * (final - (2 * held - reference(data, threshold, sample)))

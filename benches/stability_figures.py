@@ -5,7 +5,7 @@ import argparse
 import bisect
 import sys
 
-from settling_figures import edges, logic_threshold, nth, read
+from settling_figures import EDGE_START, edges, logic_threshold, nth, read
 from staircase_codes import InputError, crossings, data_path, read_wrdata
 
 SIGNALS = ["r1", "r2", "r6", "phi1e", "phi2e", "vdd", "i(vdzo1)", "i(vdzo2)", "i(vdzo6)"]
@@ -38,9 +38,10 @@ def peak_to_peak(data, name, start, stop):
 
 def ringing(data, threshold):
     # Stage 1 amplifies on phi2 and stage 2 samples r1 as phi2e falls. Stages 2 and 6
-    # amplify on phi1, and stage 3 and the flash sample r2 and r6 as phi1e falls.
-    _, odd = edges(data, "phi2e", threshold)
-    _, even = edges(data, "phi1e", threshold)
+    # amplify on phi1, and stage 3 and the flash sample r2 and r6 as phi1e falls. Each
+    # window ends where that edge leaves 90 % of vdd, before the next stage's kick.
+    _, odd = edges(data, "phi2e", EDGE_START * 2 * threshold)
+    _, even = edges(data, "phi1e", EDGE_START * 2 * threshold)
     worst = 0
     for window in WINDOWS:
         end1 = nth(odd, window, "falling edges of v(phi2e)")

@@ -80,7 +80,8 @@ az switch (LVT pair)             0.42 / 0.15, the trip point sits mid-rail, wher
                                  0.42 / 0.35  pair hardly conducts at ss_cold
 M2P, M2N                         1, 0.5 /     same ratio as the input inverter, so the two
                                  0.15         trip points track
-MBP                              0.42 / 0.15  short, so vcp can fall and drive M3P hard
+MBP (LVT, own well at vcp)       0.42 / 0.35  vcp can fall far enough to drive M3P hard near
+                                              the top of the range at 1.7 V
 MBN                              0.42 / 1.5   the shortest tried that leaves both output
                                               devices in weak inversion at rest at tt
 M3P, M3N                         wo, wo/2 /   stage 1 slews 0.6 V in under 20 ns at tt

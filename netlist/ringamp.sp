@@ -27,9 +27,10 @@ xm2p vcp v1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * back-to-back bias pair between the second-stage drains
+* low-threshold PMOS in its own well at vcp: with neither body effect nor a high threshold,
+* vcp falls far enough that the output PMOS drives hard with 0.2 V across it at 1.7 V
+xmbp x vss vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 1.5 um: the shortest tried that leaves both output devices in weak inversion at rest at tt
-* the short PMOS keeps vcp free to fall and turn the output PMOS on hard
-xmbp x vss vcp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmbn x vdd vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output stage held off outside amplification

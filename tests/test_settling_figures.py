@@ -62,7 +62,7 @@ class Record:
 
 
 def settling_record(path, errors=ERRORS, residues=RESIDUES, supply=1.8, decision=None,
-                    both_high=None, stop=6 * PERIOD + 150 * NS, drop=None):
+                    both_high=None, stop=6 * PERIOD + 150 * NS, drop=None, kick=0.0):
     """Conversion k: stage 1 samples at k T + 1 ns (phi1e falling), amplifies from
     k T + 4.5 ns (phi2 rising) and is sampled by stage 2 at k T + 101 ns (phi2e falling).
     phi2 and phi2e start high, so the k-th phi2e falling edge lies before conversion k."""
@@ -113,7 +113,10 @@ def settling_record(path, errors=ERRORS, residues=RESIDUES, supply=1.8, decision
         record.ramp("r1", amplify + 10 * NS, final + 0.030)
         record.ramp("r1", amplify + 40 * NS, final + errors[conversion] / 1000)
         record.ramp("r1", amplify + 60 * NS, final)
-        record.ramp("r1", sample, final)
+        # A kick in mV while the phi2e edge passes, after it has left 90 % of the supply
+        record.ramp("r1", sample - 0.3 * NS, final)
+        record.ramp("r1", sample - 0.2 * NS, final + kick / 1000)
+        record.ramp("r1", sample, final + kick / 1000)
         record.ramp("r1", sample + 2 * NS, 0.9)
 
     record.write(path, [column for column in COLUMNS if column != drop])
@@ -148,6 +151,12 @@ class SettlingFiguresTest(unittest.TestCase):
 
     def test_known_answer(self):
         error, spread = self.figures_of()
+        self.assertAlmostEqual(error, 0.7, places=4)
+        self.assertAlmostEqual(spread, 1.8, places=4)
+
+    def test_kick_during_sampling_edge_is_not_read(self):
+        # The kick starts 0.2 ns before the 50 % point of the 1 ns edge, after the 90 % point
+        error, spread = self.figures_of(kick=20.0)
         self.assertAlmostEqual(error, 0.7, places=4)
         self.assertAlmostEqual(spread, 1.8, places=4)
 
