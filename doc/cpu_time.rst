@@ -2,10 +2,11 @@ CPU time
 ========
 
 Every ngspice run uses one thread, so the time of a run is its CPU time. The times below
-come from the whole ``signoff run signoff/thrush_ring.toml -j 5`` on the 8-core machine,
+come from a whole ``signoff run signoff/thrush_ring.toml -j 5`` on the 8-core machine,
 read from the start and end stamps of each run's files, before the block rows and the
-project's own rows were added. The whole run took 50.1 CPU-minutes (user time) and
-12.1 minutes of wall time.
+project's own rows were added. That run took 50.1 CPU-minutes (user time) and 12.1 minutes
+of wall time. The later whole run with every row, ``-j 7``, took 52.9 CPU-minutes and
+8.0 minutes of wall time.
 
 ========================== ============= =============================================
 Bench                      Per corner    Runs in a whole run

@@ -98,17 +98,23 @@ Second review of the plan
      - Clocked by ps_n, the comparators of stages 2 to 6 and the flash start on the same
        edge that opens the feedback of the stage ahead, so their input can move during the
        decision.
-     - CASE1RESULT
+     - Did not fail here
      - Comparators are clocked by pse_n through two inverters, so they decide while the
-       stage ahead is still in feedback.
-     - Stability bench (drift_mv), project row comparator_input_drift
+       stage ahead is still in feedback. With them on ps_n instead, the staircase at tt
+       still gave 0 LSB at 5 MS/s and 1 LSB at 10 MS/s, because the ring amplifier's output
+       stage is disabled as its feedback opens and its output holds until the reset after
+       the gap. The early clock was kept, because it leaves the gap plus the early lead
+       (2.9 ns at ff_cold) before that reset, not the gap alone (1.7 ns).
+     - Staircase rows; no row of its own, since the case did not fail
    * - 2-2
      - With the auto-zero on the late phase, the sample is fixed when the input switches
        open, and their charge enters it.
-     - CASE2RESULT
+     - Held
      - The ring amplifier's auto-zero is driven by the early phase, together with the
-       summing-node switch.
-     - Settling bench (spread_mv), project row residue_spread
+       summing-node switch. With the auto-zero on the late phase, the spread of the stage-1
+       residue error over the four settling inputs at tt was 5.16 mV, against 1.97 mV on
+       the early phase (first-cut amplifier, first settling bench).
+     - Settling bench (spread_mv); project row residue_spread, at most 4 mV
    * - 2-3
      - The stability bench never tested stage 2, which has its own capacitors and
        amplifier size.

@@ -32,7 +32,7 @@ ximp selm selm_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 
 * reference gates
 * low-threshold pairs: VCM sits mid-rail, where a 1.8 V pair is nearly off at ss_cold
-* 2 um and 4 um settle 200 fF within 1 ns at ss_cold
+* 2 um and 4 um: 3.3 kOhm at mid-rail and ss_cold, under 1 ns with 200 fF
 xtpn bot selp vrefp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtpp bot selp_n vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtmn bot selm vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,21 +3,21 @@
 .subckt ringamp sum out az az_n en en_n vdd vss wi=4 wo=4
 
 * auto-zero capacitor
-* 4 units (200 fF): its kT/C stays near 170 uV at 85 C, and the 9 fF inverter gate takes 4 % of the error
+* 4 units (200 fF): its kT/C is 157 uV at 85 C in the noise bench
 xcaz0 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcaz1 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcaz2 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcaz3 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * input inverter
-* minimum length keeps the node v1 fast, a gain near 10 is traded for stability at ss_cold
-* wi = 4 draws about 100 uA at tt and 30 uA at ss_cold while shorted
+* minimum length keeps the node v1 fast, and its gain is traded for stability at ss_cold
+* wi = 4 draws about 110 uA at tt and 25 uA at ss_cold while shorted
 xm1n v1 g vss vss sky130_fd_pr__nfet_01v8 w={wi} l=0.15 ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58} ps={2*wi+0.58}
 xm1p v1 g vdd vdd sky130_fd_pr__pfet_01v8 w={2*wi} l=0.15 ad={0.58*wi} as={0.58*wi} pd={4*wi+0.58} ps={4*wi+0.58}
 
 * auto-zero switch
 * low-threshold pair: the trip point sits mid-rail, where a 1.8 V pair barely conducts at ss_cold
-* minimum size: its charge lands on 200 fF and stays below 1 mV
+* minimum size keeps the charge it leaves on the gate small
 xsazn g az v1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsazp g az_n v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -38,7 +38,7 @@ xsvcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xsvcn vcn en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output stage
-* wo = 4 slews stage 1 by 0.6 V within 20 ns at ss_cold, the NMOS at half width matches its pull
+* wo = 4 slews stage 1 by 0.6 V within 20 ns at ss_cold, and the NMOS at half width matches its pull
 xm3p out vcp vdd vdd sky130_fd_pr__pfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
 xm3n out vcn vss vss sky130_fd_pr__nfet_01v8 w={wo/2} l=0.15 ad={0.145*wo} as={0.145*wo} pd={wo+0.58} ps={wo+0.58}
 .ends ringamp

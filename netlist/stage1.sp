@@ -5,7 +5,7 @@
 xin vin bs ps ps_n vdd vss bootstrap_switch
 
 * join the feedback capacitor to the input while sampling
-* low-threshold 2 um and 4 um: 2 kOhm at ss_cold mid-rail, 0.8 ns with 400 fF
+* low-threshold 2 um and 4 um: 3.3 kOhm at mid-rail and ss_cold
 xjn bs ps bf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xjp bs ps_n bf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -22,7 +22,8 @@ xcf2 sum bf sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcf3 sum bf sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * summing-node switch to VCM, opened first on the early phase
-* minimum low-threshold pair: 0.3 fC of charge on 600 fF, and still 20 kOhm at ss_cold
+* minimum low-threshold pair for little charge on the sample: 36 kOhm at ss_cold, a 22 ns
+* time constant with about 600 fF against a 94 ns sampling phase
 xsn sum pse vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -30,12 +31,12 @@ xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 xamp sum out pse pse_n pa pa_n vdd vss ringamp wi=4 wo=4
 
 * feedback switch, closed while amplifying
-* 2 um and 4 um: 2 kOhm in series with 200 fF is far inside the 40 ns window
+* 2 um and 4 um: 3.3 kOhm in series with 200 fF is far inside the 40 ns window
 xfn bf pa out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfp bf pa_n out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output reset to VCM while sampling
-* the amplifier then slews at most 0.6 V, so stage 1 settles at ss_cold
+* the amplifier then slews at most 0.6 V
 xrn out ps vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrp out ps_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

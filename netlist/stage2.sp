@@ -2,12 +2,13 @@
 .subckt stage2 vin out vrefp vcm vrefn th_hi th_lo ps ps_n pse pse_n pa pa_n hi lo vdd vss
 
 * input sampling switch
-* low-threshold 2 um and 4 um: the previous ring amplifier drives vin, 200 fF settles within 2 ns at ss_cold
+* low-threshold 2 um and 4 um: 3.3 kOhm at mid-rail and ss_cold, with the previous ring
+* amplifier driving vin
 xinn vin ps bs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinp vin ps_n bs vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * join the feedback capacitor to the input while sampling
-* low-threshold 2 um and 4 um: 2 kOhm at ss_cold mid-rail
+* low-threshold 2 um and 4 um: 3.3 kOhm at mid-rail and ss_cold
 xjn bs ps bf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xjp bs ps_n bf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -20,7 +21,7 @@ xcf0 sum bf sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcf1 sum bf sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * summing-node switch to VCM, opened first on the early phase
-* minimum low-threshold pair, still 20 kOhm at ss_cold
+* minimum low-threshold pair for little charge on the sample: 36 kOhm at ss_cold
 xsn sum pse vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -28,7 +29,7 @@ xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 xamp sum out pse pse_n pa pa_n vdd vss ringamp wi=2 wo=2
 
 * feedback switch, closed while amplifying
-* 2 um and 4 um: 2 kOhm in series with the feedback capacitor is far inside the window
+* 2 um and 4 um: 3.3 kOhm in series with the feedback capacitor is far inside the window
 xfn bf pa out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfp bf pa_n out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -2,12 +2,13 @@
 .subckt stage3 vin out vrefp vcm vrefn th_hi th_lo ps ps_n pse pse_n pa pa_n hi lo vdd vss wo=1
 
 * input sampling switch
-* low-threshold 1 um and 2 um: the previous ring amplifier drives vin, 100 fF settles within 2 ns at ss_cold
+* low-threshold 1 um and 2 um: 7.6 kOhm at mid-rail and ss_cold, with the previous ring
+* amplifier driving vin
 xinn vin ps bs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinp vin ps_n bs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * join the feedback capacitor to the input while sampling
-* low-threshold 2 um and 4 um: 2 kOhm at ss_cold mid-rail
+* low-threshold 2 um and 4 um: 3.3 kOhm at mid-rail and ss_cold
 xjn bs ps bf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xjp bs ps_n bf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -18,7 +19,7 @@ xcs0 sum bs sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcf0 sum bf sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * summing-node switch to VCM, opened first on the early phase
-* minimum low-threshold pair, still 20 kOhm at ss_cold
+* minimum low-threshold pair for little charge on the sample: 36 kOhm at ss_cold
 xsn sum pse vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -26,7 +27,7 @@ xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 xamp sum out pse pse_n pa pa_n vdd vss ringamp wi=2 wo={wo}
 
 * feedback switch, closed while amplifying
-* 2 um and 4 um: 2 kOhm in series with the feedback capacitor is far inside the window
+* 2 um and 4 um: 3.3 kOhm in series with the feedback capacitor is far inside the window
 xfn bf pa out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfp bf pa_n out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -16,6 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+from settling_figures import EDGE_START  # noqa: E402
 from staircase_codes import crossings, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "tt_fclk_10000000.0"]
@@ -55,7 +56,7 @@ def settling(run, out):
     data = read_wrdata(path, ["r1", "phi2", "phi2e", "vdd"])
     half = data["vdd"][0] / 2
     starts, _ = crossings(data["time"], data["phi2"], half)
-    _, samples = crossings(data["time"], data["phi2e"], half)
+    _, samples = crossings(data["time"], data["phi2e"], EDGE_START * 2 * half)
     figure, axes = plt.subplots(figsize=(6, 3))
 
     # Plot conversions 2 to 5 against their final value

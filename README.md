@@ -30,19 +30,19 @@ the committed design. Rows in bold are not met and stand in `signoff/pending`.
 | staircase_typical, worst code error | at most 1 LSB | 1 | | | |
 | staircase, worst code error | at most 1 LSB | 1 | 1 | 1 | 1 |
 | staircase_10msps (stretch) | at most 1 LSB | 1 | | | |
-| power at 5 MS/s | at most 2.2 mW | 0.934 | | | |
-| **settling, stage-1 residue at 40 ns** | at most 1.2 mV | 0.71 | 3.23 | 17.3 | 10.6 |
-| noise at 85 C, input-referred (estimate) | at most 350 uV | 252 | 266 | | 255 |
-| comparator offset sigma, 30 samples | at most 20 mV | 8.41 | | | |
-| **stability, ringing over the last 20 ns** | at most 1 mV | 0.89 | 0.40 | 5.92 | 0.06 |
+| power at 5 MS/s | at most 2.2 mW | 0.937 | | | |
+| **settling, stage-1 residue at 40 ns** | at most 1.2 mV | 0.04 | 3.21 | 0.96 | 0.04 |
+| noise at 85 C, input-referred (estimate) | at most 350 uV | 252 | 266 | | 254 |
+| comparator_offset, sigma of 30 samples | at most 20 mV | 8.41 | | | |
+| stability, ringing over the last 20 ns | at most 1 mV | 0.10 | 0.15 | 0.24 | 0.06 |
 | startup, cycles to the first correct code | at most 8 | 5 | 5 | 5 | 5 |
 | **model_sndr, model_agreement** | | not built | | | |
 | **logic_bench, logic_reset** | | not built | | | |
-| **flow slack and violations** | | not built | | | |
+| **flow_setup_slack, flow_hold_slack, flow_violations** | | not built | | | |
 
 Corners: tt is 1.8 V and 27 C, ss_hot 1.7 V and 85 C, ss_cold 1.7 V and 0 C, ff_cold 1.9 V
 and 0 C. The noise row runs at 85 C at each of its corners. The datasheet
-(`doc/datasheet.rst`) holds the block rows and the plots.
+(`doc/datasheet.rst`) holds the project's own rows, the block figures and the plots.
 
 ## Tools
 
