@@ -23,7 +23,8 @@ redundant stage codes. Every analog block is hand-written SPICE on the kit's 1.8
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no
 layout yet), from the whole run `signoff run signoff/thrush_ring.toml` of 2026-12-19 on
-the committed design. Rows in bold are not met and stand in `signoff/pending`.
+the committed design, which ended SIGNOFF OPEN. The run that `.ci/run` made on a fresh
+clone gave the same figures. Rows in bold are not met and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
