@@ -1,12 +1,10 @@
 # Noise post script tests
 
 import os
-import subprocess
-import sys
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from script_case import ROOT, ScriptCase
+
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "benches", "noise_figures.py")
 FIGURES = ["amplifier_uv", "sampling_uv", "autozero_uv", "input_uv"]
@@ -31,31 +29,19 @@ def write_log(path, raw, extra=()):
         handle.write("\n".join(lines) + "\n")
 
 
-class NoiseFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.addCleanup(self.directory.cleanup)
-        self.path = os.path.join(self.directory.name, "run.log")
-
-    def run_script(self, *arguments, directory=None):
-        environment = dict(os.environ, SIGNOFF_DIR=directory or self.directory.name)
-        return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT,
-                              env=environment, capture_output=True, text=True)
+class NoiseFiguresTest(ScriptCase):
+    script = SCRIPT
+    data_file = "run.log"
+    figure_names = FIGURES
 
     def figures_of(self, raw, extra=()):
         write_log(self.path, raw, extra)
         result = self.run_script()
-        self.assertEqual(result.returncode, 0, result.stderr)
-        figures = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line]
-        self.assertEqual([name for name, _ in figures], FIGURES, result.stdout)
-        return [float(value) for _, value in figures]
-
-    def assert_fails(self, result, reason):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
-        self.assertIn(reason, result.stderr)
-        self.assertNotIn("_uv =", result.stdout)
+        figures = self.figures(result)
+        # The figures come in this order, the input last
+        self.assertEqual([line.split(" = ")[0] for line in result.stdout.splitlines()
+                          if " = " in line], FIGURES)
+        return [figures[name] for name in FIGURES]
 
     def assert_figures(self, measured, expected):
         for name, value, answer in zip(FIGURES, measured, expected):

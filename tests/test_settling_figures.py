@@ -2,12 +2,10 @@
 
 import bisect
 import os
-import subprocess
-import sys
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from script_case import ROOT, ScriptCase
+
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "benches", "settling_figures.py")
 PERIOD = 200e-9
@@ -122,32 +120,15 @@ def settling_record(path, errors=ERRORS, residues=RESIDUES, supply=1.8, decision
     record.write(path, [column for column in COLUMNS if column != drop])
 
 
-class SettlingFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.addCleanup(self.directory.cleanup)
-        self.path = os.path.join(self.directory.name, "settling.txt")
-
-    def run_script(self, *arguments, directory=None):
-        environment = dict(os.environ, SIGNOFF_DIR=directory or self.directory.name)
-        return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT,
-                              env=environment, capture_output=True, text=True)
+class SettlingFiguresTest(ScriptCase):
+    script = SCRIPT
+    data_file = "settling.txt"
+    figure_names = ("error_mv", "spread_mv")
 
     def figures_of(self, **record):
         settling_record(self.path, **record)
-        result = self.run_script()
-        self.assertEqual(result.returncode, 0, result.stderr)
-        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-        self.assertEqual(sorted(figures), ["error_mv", "spread_mv"], result.stdout)
-        self.output = result.stdout
-        return float(figures["error_mv"]), float(figures["spread_mv"])
-
-    def assert_fails(self, result, reason):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
-        self.assertIn(reason, result.stderr)
-        self.assertNotIn("error_mv", result.stdout)
+        figures = self.figures(self.run_script())
+        return figures["error_mv"], figures["spread_mv"]
 
     def test_known_answer(self):
         error, spread = self.figures_of()

@@ -1,12 +1,10 @@
 # Stability post script tests
 
 import os
-import subprocess
-import sys
-import tempfile
 import unittest
 
 import test_settling_figures as settling
+from script_case import ScriptCase
 
 ROOT = settling.ROOT
 CASES = settling.CASES
@@ -105,34 +103,15 @@ def stability_record(path, ringing=RINGING, moves=MOVES, zones=DEAD_ZONES, suppl
     record.write(path, [column for column in COLUMNS if column != drop])
 
 
-class StabilityFiguresTest(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.addCleanup(self.directory.cleanup)
-        self.path = os.path.join(self.directory.name, "stability.txt")
-
-    def run_script(self, *arguments, directory=None):
-        environment = dict(os.environ, SIGNOFF_DIR=directory or self.directory.name)
-        return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT,
-                              env=environment, capture_output=True, text=True)
+class StabilityFiguresTest(ScriptCase):
+    script = SCRIPT
+    data_file = "stability.txt"
+    figure_names = ("ringing_mv", "deadzone_stage1_mv", "deadzone_stage2_mv",
+                    "deadzone_stage6_mv", "deadzone_mv")
 
     def figures_of(self, **record):
         stability_record(self.path, **record)
-        result = self.run_script()
-        self.assertEqual(result.returncode, 0, result.stderr)
-        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-        self.assertEqual(sorted(figures), ["deadzone_mv", "deadzone_stage1_mv",
-                                           "deadzone_stage2_mv", "deadzone_stage6_mv",
-                                           "ringing_mv"], result.stdout)
-        self.output = result.stdout
-        return {name: float(value) for name, value in figures.items()}
-
-    def assert_fails(self, result, reason):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
-        self.assertIn(reason, result.stderr)
-        self.assertNotIn("_mv =", result.stdout)
+        return self.figures(self.run_script())
 
     def test_known_answer(self):
         figures = self.figures_of()

@@ -2,12 +2,11 @@
 
 import bisect
 import os
-import subprocess
 import sys
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from script_case import ROOT, ScriptCase
+
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "benches", "staircase_codes.py")
 BITS = [f"dout{bit}" for bit in range(7, -1, -1)]
@@ -88,33 +87,14 @@ def staircase_record(path, codes, invalid=(), first=2, latency=5, cycles=None, s
     wave.write(path)
 
 
-class StaircaseCodesTest(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.addCleanup(self.directory.cleanup)
-
-    def run_script(self, *arguments, directory=None):
-        environment = dict(os.environ, SIGNOFF_DIR=directory or self.directory.name)
-        return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT,
-                              env=environment, capture_output=True, text=True)
+class StaircaseCodesTest(ScriptCase):
+    script = SCRIPT
+    data_file = "codes.txt"
+    figure_names = ("max_error_lsb",)
 
     def error_of(self, codes, *arguments, **record):
-        staircase_record(os.path.join(self.directory.name, "codes.txt"), codes, **record)
-        result = self.run_script(*arguments)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        figures = [line for line in result.stdout.splitlines() if " = " in line]
-        self.assertEqual(len(figures), 1, result.stdout)
-        name, value = figures[0].split(" = ")
-        self.assertEqual(name, "max_error_lsb")
-        self.output = result.stdout
-        return int(value)
-
-    def assert_fails(self, result, reason):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
-        self.assertIn(reason, result.stderr)
-        self.assertNotIn("max_error_lsb", result.stdout)
+        staircase_record(self.path, codes, **record)
+        return int(self.figures(self.run_script(*arguments))["max_error_lsb"])
 
     def test_ideal_code_arithmetic(self):
         sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -174,7 +154,7 @@ class StaircaseCodesTest(unittest.TestCase):
         self.assertIn("level 19: read time beyond the data", self.output)
 
     def test_too_few_clock_edges(self):
-        staircase_record(os.path.join(self.directory.name, "codes.txt"), IDEAL, cycles=12)
+        staircase_record(self.path, IDEAL, cycles=12)
         self.assert_fails(self.run_script(), "falling clock edges")
 
     def test_missing_file(self):

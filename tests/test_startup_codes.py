@@ -1,12 +1,10 @@
 # Start-up post script tests
 
 import os
-import subprocess
-import sys
-import tempfile
 import unittest
 
 import test_staircase_codes as staircase
+from script_case import ScriptCase
 
 ROOT = staircase.ROOT
 CASES = staircase.CASES
@@ -43,34 +41,14 @@ SEQUENCE = {1: (False, CODE), 2: (False, CODE), 3: (False, CODE),
             7: (True, CODE), 8: (True, CODE)}
 
 
-class StartupCodesTest(unittest.TestCase):
-
-    def setUp(self):
-        self.directory = tempfile.TemporaryDirectory()
-        self.addCleanup(self.directory.cleanup)
-        self.path = os.path.join(self.directory.name, "startup.txt")
-
-    def run_script(self, *arguments, directory=None):
-        environment = dict(os.environ, SIGNOFF_DIR=directory or self.directory.name)
-        return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT,
-                              env=environment, capture_output=True, text=True)
+class StartupCodesTest(ScriptCase):
+    script = SCRIPT
+    data_file = "startup.txt"
+    figure_names = ("cycles",)
 
     def cycles_of(self, shown, code=CODE, overshoot=False):
         startup_record(self.path, shown, overshoot)
-        result = self.run_script("--code", str(code))
-        self.assertEqual(result.returncode, 0, result.stderr)
-        figures = [line for line in result.stdout.splitlines() if " = " in line]
-        self.assertEqual(len(figures), 1, result.stdout)
-        name, value = figures[0].split(" = ")
-        self.assertEqual(name, "cycles")
-        self.output = result.stdout
-        return int(value)
-
-    def assert_fails(self, result, reason):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(len(result.stderr.strip().splitlines()), 1, result.stderr)
-        self.assertIn(reason, result.stderr)
-        self.assertNotIn("cycles =", result.stdout)
+        return int(self.figures(self.run_script("--code", str(code)))["cycles"])
 
     def test_known_answer(self):
         self.assertEqual(self.cycles_of(SEQUENCE), 6)
