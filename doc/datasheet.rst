@@ -64,7 +64,9 @@ Stage-1 residue error spread (mV)           4       2.13   0.98   0.77    5.84  
 At tt and ff_cold the staircase codes are mostly exact. At both ss corners most codes read
 one below ideal: the stage residues there carry about -4 mV to -5 mV of offset each (stage 1
 in the settling bench), which adds to about -1 LSB at the input. The staircase row still
-holds, but with little margin at ss.
+holds, but with little margin at ss. A staircase run at ss_hot with the simulator's step
+held under 0.1 ns (``tran 0.5n ... 0 0.1n``, on a copy of the deck) gave the same 20 codes
+as the bench, whose step is held under 0.5 ns.
 
 The noise figure is an estimate: the amplifier's share comes from ``.noise`` on stage 1
 frozen in amplification (163 uV at tt), and the sampling (111 uV) and auto-zero (157 uV)
