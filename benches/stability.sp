@@ -1,4 +1,4 @@
-* Ring amplifier stability and dead zone
+* Ring amplifier stability
 .include netlist/stage1.sp
 .include netlist/stage2.sp
 .include netlist/stage3.sp
@@ -52,30 +52,17 @@ cpf1 f1 0 2f
 cpf2 f2 0 2f
 cpf3 f3 0 2f
 
-* dead zone: each amplifier auto-zeroes at VCM, then its summing node ramps slowly
-* through VCM while the output is held at mid-supply
-* the ramp is 10 uV/ns, and the internal nodes follow within a few ns
-vaz az 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-vazn az_n 0 pwl(0 0 100n 0 101n {vdd})
-vsweep sweep 0 pwl(0 0.9 100n 0.9 200n 0.894 1400n 0.906)
-xdz1 sweep dzo1 az az_n az_n az vdd 0 ringamp wi=4 wo=4
-xdz2 sweep dzo2 az az_n az_n az vdd 0 ringamp wi=2 wo=2
-xdz6 sweep dzo6 az az_n az_n az vdd 0 ringamp wi=2 wo=0.84
-vdzo1 dzo1 0 0.9
-vdzo2 dzo2 0 0.9
-vdzo6 dzo6 0 0.9
-
 
 .csparam tstop={tstop}
 
 .control
-save v(r1) v(r2) v(r6) v(phi1e) v(phi2e) v(vdd) i(vdzo1) i(vdzo2) i(vdzo6)
+save v(r1) v(r2) v(r6) v(phi1e) v(phi2e) v(vdd)
 * the analysis runs here, so that batch mode does not run it a second time
 tran 0.1n $&tstop
 
 * waveforms for the post script, on the simulator's own time points
 set wr_singlescale
 set wr_vecnames
-wrdata stability.txt v(r1) v(r2) v(r6) v(phi1e) v(phi2e) v(vdd) i(vdzo1) i(vdzo2) i(vdzo6)
+wrdata stability.txt v(r1) v(r2) v(r6) v(phi1e) v(phi2e) v(vdd)
 .endc
 .end

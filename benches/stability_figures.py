@@ -8,21 +8,9 @@ import sys
 from settling_figures import EDGE_START, edges, logic_threshold, nth, read
 from staircase_codes import InputError, crossings, data_path, read_wrdata
 
-SIGNALS = ["r1", "r2", "r6", "phi1e", "phi2e", "vdd", "i(vdzo1)", "i(vdzo2)", "i(vdzo6)"]
+SIGNALS = ["r1", "r2", "r6", "phi1e", "phi2e", "vdd"]
 WINDOWS = range(2, 6)
 RINGING = 20e-9
-
-# Summing-node sweep of vsweep in stability.sp: the ramp is 10 uV/ns (12 mV over 1200 ns from
-# 200 ns), and the internal nodes follow within a few ns. Change these with the deck.
-SWEEP_RATE = 0.012 / 1200e-9
-SWEEP_START = 200e-9
-
-# The dead zone is the summing-node span where the net output current is too small to move
-# the stage's own load by 1 mV in 20 ns: 300 fF, 150 fF and 40 fF give 15 nA, 7.5 nA and 2 nA
-DEAD_ZONES = [("deadzone_stage1_mv", "i(vdzo1)", 15e-9),
-              ("deadzone_stage2_mv", "i(vdzo2)", 7.5e-9),
-              ("deadzone_stage6_mv", "i(vdzo6)", 2e-9)]
-
 
 def peak_to_peak(data, name, start, stop):
     """Peak-to-peak of v(name) over the simulator's own points in [start, stop], as meas pp."""
@@ -55,37 +43,16 @@ def ringing(data, threshold):
     return 1000 * worst
 
 
-def dead_zone(data, current, limit):
-    """Sweep time spent with |current| below limit, after the sweep starts."""
-    magnitude = [abs(value) for value in data[current]]
-    rising, falling = crossings(data["time"], magnitude, limit)
-    entries = [moment for moment in falling if moment >= SWEEP_START]
-    if not entries:
-        raise InputError(f"|{current}| never falls below {limit * 1e9:g} nA after "
-                         f"{SWEEP_START * 1e9:g} ns")
-    exits = [moment for moment in rising if moment > entries[0]]
-    if not exits:
-        raise InputError(f"|{current}| falls below {limit * 1e9:g} nA at "
-                         f"{entries[0] * 1e9:.1f} ns and never rises back")
-    print(f"{current}: below {limit * 1e9:g} nA from {entries[0] * 1e9:.3f} ns "
-          f"to {exits[0] * 1e9:.3f} ns")
-    return 1000 * SWEEP_RATE * (exits[0] - entries[0])
-
-
 def measure(path):
     data = read_wrdata(path, SIGNALS)
     print(f"stability_figures: {len(data['time'])} rows from {path}")
     threshold = logic_threshold(data)
     print(f"stability_figures: logic threshold {threshold:.4f} V")
-    figures = {"ringing_mv": ringing(data, threshold)}
-    for name, current, limit in DEAD_ZONES:
-        figures[name] = dead_zone(data, current, limit)
-    figures["deadzone_mv"] = max(figures[name] for name, _, _ in DEAD_ZONES)
-    return figures
+    return {"ringing_mv": ringing(data, threshold)}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Ring amplifier ringing and dead zones.")
+    parser = argparse.ArgumentParser(description="Ring amplifier ringing.")
     parser.add_argument("--file", default="stability.txt")
     args = parser.parse_args(argv)
 

@@ -1,13 +1,16 @@
 * Actively biased ring amplifier
 * wi sets the input inverter and wo the output stage, so each stage scales them to its load.
-.subckt ringamp sum out az az_n en en_n vdd vss wi=4 wo=4
+.subckt ringamp sum out az az_n en en_n g v1 vcp vcn x vdd vss wi=4 wo=4
 
 * auto-zero capacitor
 * 4 units (200 fF): its kT/C is 157 uV at 85 C in the noise bench
-xcaz0 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcaz1 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcaz2 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcaz3 sum g sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* Top plate on g: the bottom plate's capacitance to the substrate would divide the signal at
+* the highest-gain node and couple substrate noise into it, while on sum it only adds a few
+* femtofarads to the 400 fF of Cs and Cf.
+xcaz0 g sum sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcaz1 g sum sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcaz2 g sum sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcaz3 g sum sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * input inverter
 * minimum length keeps the node v1 fast, and its gain is traded for stability at ss_cold

@@ -28,7 +28,7 @@ xsn sum pse vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ring amplifier, auto-zeroed on the early phase and enabled only while amplifying
-xamp sum out pse pse_n pa pa_n vdd vss ringamp wi=4 wo=4
+xamp sum out pse pse_n pa pa_n g v1 vcp vcn x vdd vss ringamp wi=4 wo=4
 
 * feedback switch, closed while amplifying
 * 2 um and 4 um: 3.3 kOhm in series with 200 fF is far inside the 40 ns window
@@ -55,10 +55,19 @@ xchi vin th_hi ckc hi hi_n vdd vss strongarm
 xclo th_lo vin ckc lo lo_n vdd vss strongarm
 
 * estimated wire loads
-* summing node kept short, bottom plates include the MIM plate to substrate
-cw_sum sum vss 5f
+* summing node kept short, with the bottom plate of C_AZ; bottom plates include the MIM
+* plate to substrate
+cw_sum sum vss 9f
 cw_bs bs vss 8f
 cw_bf bf vss 8f
 cw_out out vss 15f
 cw_ckc ckc vss 5f
+
+* amplifier inner nodes
+* g meets the top plate of C_AZ; vcp carries the separate well of MBP
+cw_g g vss 3f
+cw_v1 v1 vss 2f
+cw_vcp vcp vss 2.5f
+cw_vcn vcn vss 1.5f
+cw_x x vss 1f
 .ends stage1

@@ -12,8 +12,7 @@ SCRIPT = os.path.join(ROOT, "benches", "stability_figures.py")
 PERIOD = settling.PERIOD
 NS = settling.NS
 STOP = 5.75 * PERIOD
-COLUMNS = ["r1", "r2", "r6", "phi1e", "phi2e", "vdd", "xs2.ckc", "xs3.ckc", "fck",
-           "i(vdzo1)", "i(vdzo2)", "i(vdzo6)"]
+COLUMNS = ["r1", "r2", "r6", "phi1e", "phi2e", "vdd", "xs2.ckc", "xs3.ckc", "fck"]
 
 # Peak-to-peak in the last 20 ns of each window, and the move 3 ns after each comparator
 # clock, in mV; windows 1 and 6 lie outside the measured ones
@@ -23,12 +22,6 @@ RINGING = {"r1": {1: 5.0, 2: 0.89, 3: 0.36, 4: 0.37, 5: 0.82, 6: 5.0},
 MOVES = {"r1": {1: 300.0, 2: 89.0, 3: -138.0, 4: 139.0, 5: 95.0, 6: 300.0},
          "r2": {1: 300.0, 2: -95.0, 3: 79.0, 4: 78.0, 5: 82.0},
          "r6": {1: 300.0, 2: 63.0, 3: 57.0, 4: -99.0, 5: 98.0}}
-
-# Dead-zone widths in mV, and the current limit of each amplifier
-DEAD_ZONES = {"i(vdzo1)": 0.4, "i(vdzo2)": 0.6, "i(vdzo6)": 0.2}
-LIMITS = {"i(vdzo1)": 15e-9, "i(vdzo2)": 7.5e-9, "i(vdzo6)": 2e-9}
-SWEEP_RATE = 0.012 / 1200e-9
-
 
 def residue(record, column, end, clock, ring, move):
     """Ringing of ring mV inside [end - 20 ns, end] with its top 0.4 ns after the start,
@@ -42,25 +35,7 @@ def residue(record, column, end, clock, ring, move):
         record.ramp(column, moment, level)
 
 
-def sweep_current(record, column, zone, never_below=False, never_back=False):
-    """Below its limit for a short dip before the sweep starts, then through zero at
-    600 ns with the slope that gives a dead zone of zone mV."""
-    limit = LIMITS[column]
-    record.hold(column, limit / 4)
-    for moment, level in ((150 * NS, 60e-9), (170 * NS, 0.0), (190 * NS, 60e-9)):
-        record.ramp(column, moment, level)
-    if never_below:
-        return
-    span = 1.5 * zone / 1000 / SWEEP_RATE
-    record.ramp(column, 600 * NS - span, 3 * limit)
-    if never_back:
-        record.ramp(column, 600 * NS, 0.0)
-    else:
-        record.ramp(column, 600 * NS + span, -3 * limit)
-
-
-def stability_record(path, ringing=RINGING, moves=MOVES, zones=DEAD_ZONES, supply=1.8,
-                     never_below=None, never_back=None, stop=STOP, drop=None):
+def stability_record(path, ringing=RINGING, moves=MOVES, supply=1.8, stop=STOP, drop=None):
     """Stage 1 window k ends at the k-th phi2e falling edge, (k - 1) T + 101 ns, and
     xs2.ckc rises 0.5 ns later. Stage 2 and 6 windows end at the k-th phi1e falling
     edge, k T + 1 ns, and xs3.ckc and fck rise 0.5 ns and 1 ns later."""
@@ -95,19 +70,13 @@ def stability_record(path, ringing=RINGING, moves=MOVES, zones=DEAD_ZONES, suppl
             end = window * PERIOD + 1 * NS
             residue(record, column, end, end + delay, ring, moves[column][window])
 
-    # Dead-zone sweep currents
-    for column, zone in zones.items():
-        sweep_current(record, column, zone, never_below=column == never_below,
-                      never_back=column == never_back)
-
     record.write(path, [column for column in COLUMNS if column != drop])
 
 
 class StabilityFiguresTest(ScriptCase):
     script = SCRIPT
     data_file = "stability.txt"
-    figure_names = ("ringing_mv", "deadzone_stage1_mv", "deadzone_stage2_mv",
-                    "deadzone_stage6_mv", "deadzone_mv")
+    figure_names = ("ringing_mv",)
 
     def figures_of(self, **record):
         stability_record(self.path, **record)
@@ -116,10 +85,6 @@ class StabilityFiguresTest(ScriptCase):
     def test_known_answer(self):
         figures = self.figures_of()
         self.assertAlmostEqual(figures["ringing_mv"], 0.89, places=5)
-        self.assertAlmostEqual(figures["deadzone_stage1_mv"], 0.4, places=5)
-        self.assertAlmostEqual(figures["deadzone_stage2_mv"], 0.6, places=5)
-        self.assertAlmostEqual(figures["deadzone_stage6_mv"], 0.2, places=5)
-        self.assertAlmostEqual(figures["deadzone_mv"], 0.6, places=5)
 
     def test_window_and_edge_lines(self):
         self.figures_of()
@@ -138,27 +103,9 @@ class StabilityFiguresTest(ScriptCase):
                 self.assertAlmostEqual(self.figures_of(ringing=ringing)["ringing_mv"], 0.95,
                                        places=5)
 
-    def test_worst_dead_zone_in_both_orders(self):
-        for widths in ((0.6, 0.4, 0.2), (0.2, 0.4, 0.6), (0.4, 0.6, 0.2), (0.2, 0.6, 0.4)):
-            with self.subTest(widths=widths):
-                zones = dict(zip(DEAD_ZONES, widths))
-                figures = self.figures_of(zones=zones)
-                self.assertAlmostEqual(figures["deadzone_stage1_mv"], widths[0], places=5)
-                self.assertAlmostEqual(figures["deadzone_stage2_mv"], widths[1], places=5)
-                self.assertAlmostEqual(figures["deadzone_stage6_mv"], widths[2], places=5)
-                self.assertAlmostEqual(figures["deadzone_mv"], 0.6, places=5)
-
     def test_threshold_follows_supply(self):
         figures = self.figures_of(supply=1.6)
         self.assertAlmostEqual(figures["ringing_mv"], 0.89, places=5)
-
-    def test_current_never_below_limit(self):
-        stability_record(self.path, never_below="i(vdzo2)")
-        self.assert_fails(self.run_script(), "|i(vdzo2)| never falls below 7.5 nA")
-
-    def test_current_never_back_above_limit(self):
-        stability_record(self.path, never_back="i(vdzo6)")
-        self.assert_fails(self.run_script(), "never rises back")
 
     def test_too_few_windows(self):
         stability_record(self.path, stop=4.4 * PERIOD)
@@ -175,8 +122,8 @@ class StabilityFiguresTest(ScriptCase):
                           "not numeric")
 
     def test_missing_column(self):
-        stability_record(self.path, drop="i(vdzo6)")
-        self.assert_fails(self.run_script(), "i(vdzo6)")
+        stability_record(self.path, drop="r6")
+        self.assert_fails(self.run_script(), "v(r6)")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+# Stage gain error, offset, rest point and dead zone
+
+import argparse
+import bisect
+import sys
+
+from settling_figures import (EDGE_START, edges, first_after, logic_threshold, nth, read,
+                              read_before)
+from staircase_codes import InputError, data_path, read_wrdata
+
+# Stage name, input, residue, decisions, summing node, amplifier gate, and the phases that
+# end its sampling (early) and start its amplification, as wired in stage.sp
+STAGES = [("stage1", "vin", "r1", "hi1", "lo1", "xs1.sum", "xs1.g", "phi1e", "phi2"),
+          ("stage2", "r1", "r2", "hi2", "lo2", "xs2.sum", "xs2.g", "phi2e", "phi1"),
+          ("stage3", "r2", "r3", "hi3", "lo3", "xs3.sum", "xs3.g", "phi1e", "phi2"),
+          ("stage6", "r3", "r6", "hi6", "lo6", "xs6.sum", "xs6.g", "phi2e", "phi1")]
+SIGNALS = ["vin", "r1", "r2", "r3", "r6", "phi1", "phi2", "phi1e", "phi2e", "vdd",
+           "hi1", "lo1", "hi2", "lo2", "hi3", "lo3", "hi6", "lo6", "vrefp", "vcm", "vrefn",
+           "xs1.g", "xs2.g", "xs3.g", "xs6.g", "xs1.sum", "xs2.sum", "xs3.sum", "xs6.sum"]
+
+# Falling edges of each stage's early phase that come before it samples conversion 1: the
+# later stages take their first samples from the warm-up, and phi2e starts high
+DELAYS = {"stage1": 0, "stage2": 1, "stage3": 1, "stage6": 2}
+
+# Conversions of stage.sp, counted from 1. The first only warms the stages up, each
+# conversion beyond the range is followed by a repeat of an earlier one, and the last holds
+# the dead-zone test.
+CONVERSIONS = range(2, 13)
+REPEATS = {9: 2, 11: 3}
+TEST = 12
+
+# A conversion counts in the fits of a stage when its ideal residue lies in the range
+RANGE = (0.25, 1.55)
+
+# Cs equals Cf, so an error at the summing node reaches the residue doubled
+NOISE_GAIN = 2.0
+
+# The dead-zone test pushes charge into the summing node from 45 ns into amplification;
+# the loop has let the ramp through both ways when its output moved this far each way
+TEST_START = 40e-9
+RESPONSE = 0.05e-3
+
+
+def reference(data, high, low, threshold, moment):
+    """VDAC as the stage decided it."""
+    above = read(data, high, moment) > threshold
+    below = read(data, low, moment) > threshold
+    # Refuse both selects at once, because they join VREFP to VREFN and define no VDAC
+    if above and below:
+        raise InputError(f"v({high}) and v({low}) are both high at {moment * 1e9:.1f} ns")
+    if above:
+        return read(data, "vrefp", moment), +1
+    if below:
+        return read(data, "vrefn", moment), -1
+    return read(data, "vcm", moment), 0
+
+
+def window(data, name, start, stop):
+    """Values of v(name) on the simulator's own points in [start, stop]."""
+    times = data["time"]
+    first = bisect.bisect_left(times, start)
+    last = bisect.bisect_right(times, stop)
+    if last - first < 2:
+        raise InputError(f"fewer than two points of v({name}) between {start * 1e9:.1f} ns "
+                         f"and {stop * 1e9:.1f} ns")
+    return data[name][first:last]
+
+
+def solve(rows, values):
+    """Least-squares solution of rows x = values, by the normal equations."""
+    size = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(size)]
+              + [sum(row[i] * value for row, value in zip(rows, values))]
+              for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(matrix[index][column]))
+        if abs(matrix[pivot][column]) < 1e-12:
+            raise InputError("the fit is singular")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for index in range(size):
+            if index != column:
+                share = matrix[index][column] / matrix[column][column]
+                matrix[index] = [a - share * b for a, b in zip(matrix[index], matrix[column])]
+    return [matrix[index][size] / matrix[index][index] for index in range(size)]
+
+
+def fit(points):
+    """Gain error and offset from (ideal - VCM, error) points, error = gain x + offset."""
+    return solve([[ideal, 1.0] for ideal, _ in points], [error for _, error in points])
+
+
+def conversions(data, threshold, stage):
+    """Sampled input, decision, ideal and read residue, and the amplification window, of
+    each conversion of one stage."""
+    name, source, residue, high, low, _, _, early, amplify = stage
+    _, sampled = edges(data, early, EDGE_START * 2 * threshold)
+    starts, _ = edges(data, amplify, threshold)
+    _, handover = edges(data, "phi1e" if early == "phi2e" else "phi2e",
+                        EDGE_START * 2 * threshold)
+    results = {}
+    for conversion in CONVERSIONS:
+        moment = nth(sampled, conversion + DELAYS[name], f"falling edges of v({early})")
+        start = first_after(starts, moment, f"rising edge of v({amplify})")
+        stop = first_after(handover, start, "next sampling edge")
+        held = read_before(data, source, moment)
+        level, decision = reference(data, high, low, threshold, stop)
+        final = read_before(data, residue, stop)
+        ideal = 2 * held - level
+        results[conversion] = {
+            "held": held, "decision": decision, "ideal": ideal, "final": final,
+            "error": final - ideal, "vcm": read(data, "vcm", stop),
+            "sampled": moment, "start": start, "stop": stop}
+    return results
+
+
+def dead_zone(data, stage, test):
+    """Dead zone at the summing node, and rest point at the gate against its auto-zero
+    level, from the charge ramp of the dead-zone test."""
+    name, _, residue, _, _, summing, gate, _, _ = stage
+    start, stop = test["start"] + TEST_START, test["stop"]
+    before = read(data, residue, start)
+    outputs = window(data, residue, start, stop)
+    if before - min(outputs) < RESPONSE or max(outputs) - before < RESPONSE:
+        raise InputError(f"{name}: the dead-zone test moved the residue by "
+                         f"{1000 * (before - min(outputs)):.4g} mV down and "
+                         f"{1000 * (max(outputs) - before):.4g} mV up, so it never "
+                         f"reached both edges")
+    sums = window(data, summing, start, stop)
+    gates = window(data, gate, start, stop)
+    rest = (max(gates) + min(gates)) / 2 - read_before(data, gate, test["sampled"])
+    return 1000 * (max(sums) - min(sums)), 1000 * rest
+
+
+def measure(path):
+    data = read_wrdata(path, SIGNALS)
+    print(f"stage_figures: {len(data['time'])} rows from {path}")
+    threshold = logic_threshold(data)
+    print(f"stage_figures: logic threshold {threshold:.4f} V")
+
+    figures = {}
+    worst = {"gain_error_pct": 0, "offset_mv": 0, "rest_mv": 0, "residue_error_mv": 0,
+             "recovery_mv": 0}
+    dead_zones = []
+    for stage in STAGES:
+        name = stage[0]
+        results = conversions(data, threshold, stage)
+        used = []
+        for conversion, result in results.items():
+            inside = RANGE[0] <= result["ideal"] <= RANGE[1] and conversion != TEST
+            print(f"{name} conversion {conversion}: input {result['held']:.6g} V, "
+                  f"decision {result['decision']:+d}, residue {result['final']:.6g} V, "
+                  f"error {1000 * result['error']:.4g} mV"
+                  f"{'' if inside or conversion == TEST else ', beyond the range'}")
+            if inside:
+                used.append(result)
+                worst["residue_error_mv"] = max(worst["residue_error_mv"],
+                                                1000 * abs(result["error"]))
+        if len(used) < 4:
+            raise InputError(f"{name} has {len(used)} conversions in range, at least 4 needed")
+
+        # Fit the residue error against the ideal residue
+        gain, offset = fit([(r["ideal"] - r["vcm"], r["error"]) for r in used])
+        width, rest = dead_zone(data, stage, results[TEST])
+        figures[f"{name}_gain_error_pct"] = 100 * gain
+        figures[f"{name}_offset_mv"] = 1000 * offset
+        figures[f"{name}_rest_mv"] = rest
+        figures[f"{name}_deadzone_mv"] = width
+        dead_zones.append(width)
+        worst["gain_error_pct"] = max(worst["gain_error_pct"], 100 * abs(gain))
+        worst["offset_mv"] = max(worst["offset_mv"], 1000 * abs(offset) / NOISE_GAIN)
+        worst["rest_mv"] = max(worst["rest_mv"], abs(rest))
+
+        # Compare each repeat with the conversion that it repeats
+        for repeat, original in REPEATS.items():
+            first, second = results[original], results[repeat]
+            change = 1000 * abs(second["error"] - first["error"])
+            print(f"{name} conversion {repeat} against {original}: decisions "
+                  f"{second['decision']:+d} and {first['decision']:+d}, errors differ by "
+                  f"{change:.4g} mV")
+            worst["recovery_mv"] = max(worst["recovery_mv"], change)
+
+    figures.update(worst)
+    figures["deadzone_min_mv"] = min(dead_zones)
+    figures["deadzone_max_mv"] = max(dead_zones)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Stage gain error, offset, rest point and "
+                                                 "dead zone against the ideal residue.")
+    parser.add_argument("--file", default="stage.txt")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = measure(data_path(args.file))
+    except InputError as error:
+        sys.exit(f"stage_figures: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
