@@ -3,7 +3,7 @@
 .include netlist/stage2.sp
 
 .param vdd=1.8 fclk=5e6
-.param tclk={1/fclk} tstop={6*tclk}
+.param tclk={1/fclk} tstop={8*tclk}
 
 * supply, references through 100 Ohm
 vvdd vdd 0 {vdd}
@@ -20,14 +20,17 @@ rclk clk_src clk 50
 xclk clk phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n vdd 0 clock_gen
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 
-* inputs with the largest residue steps: both ends of the range, and each side of both thresholds
+* inputs with the largest residue steps: near both ends of the range, each side of both
+* thresholds, and the ends themselves
 * conversion k is sampled at falling edge k and amplified in the low phase after it
 * the first conversion only warms the stage up from its operating point
 vlevel level 0 pwl(0 0.9
 + {1.25*tclk} 0.9 {1.25*tclk+1n} 0.31
 + {2.25*tclk} 0.31 {2.25*tclk+1n} 1.49
 + {3.25*tclk} 1.49 {3.25*tclk+1n} 1.06
-+ {4.25*tclk} 1.06 {4.25*tclk+1n} 0.74)
++ {4.25*tclk} 1.06 {4.25*tclk+1n} 0.74
++ {5.25*tclk} 0.74 {5.25*tclk+1n} 0.300
++ {6.25*tclk} 0.300 {6.25*tclk+1n} 1.500)
 rsrc level vin 5k
 chold vin 0 2p
 

@@ -139,7 +139,7 @@ def measure(path):
     print(f"stage_figures: logic threshold {threshold:.4f} V")
 
     figures = {}
-    worst = {"gain_error_pct": 0, "offset_mv": 0, "rest_mv": 0, "residue_error_mv": 0,
+    worst = {"gain_error_pct": 0, "summing_offset_mv": 0, "rest_mv": 0, "residue_error_mv": 0,
              "recovery_mv": 0}
     dead_zones = []
     for stage in STAGES:
@@ -168,7 +168,7 @@ def measure(path):
         figures[f"{name}_deadzone_mv"] = width
         dead_zones.append(width)
         worst["gain_error_pct"] = max(worst["gain_error_pct"], 100 * abs(gain))
-        worst["offset_mv"] = max(worst["offset_mv"], 1000 * abs(offset) / NOISE_GAIN)
+        worst["summing_offset_mv"] = max(worst["summing_offset_mv"], 1000 * abs(offset) / NOISE_GAIN)
         worst["rest_mv"] = max(worst["rest_mv"], abs(rest))
 
         # Compare each repeat with the conversion that it repeats

@@ -15,9 +15,9 @@ COLUMNS = ["r1", "phi1e", "phi2", "phi2e", "vin", "vdd", "hi1", "lo1", "vrefp", 
 VREFP, VCM, VREFN = 1.4996, 0.9003, 0.3004
 
 # Input held by each conversion, and its 40 ns error and residue error in mV
-INPUTS = {1: 0.9, 2: 0.31, 3: 1.49, 4: 0.95, 5: 0.74, 6: 1.2}
-ERRORS = {1: 5.0, 2: 0.7, 3: -0.35, 4: 0.62, 5: -0.28, 6: -5.0}
-RESIDUES = {1: 20.0, 2: -3.7, 3: -5.5, 4: -4.2, 5: -4.9, 6: 20.0}
+INPUTS = {1: 0.9, 2: 0.31, 3: 1.49, 4: 0.95, 5: 0.74, 6: 0.3, 7: 1.5, 8: 1.2}
+ERRORS = {1: 5.0, 2: 0.7, 3: -0.35, 4: 0.62, 5: -0.28, 6: 0.41, 7: -0.52, 8: -5.0}
+RESIDUES = {1: 20.0, 2: -3.7, 3: -5.5, 4: -4.2, 5: -4.9, 6: -3.9, 7: -4.6, 8: 20.0}
 
 
 class Record:
@@ -60,7 +60,7 @@ class Record:
 
 
 def settling_record(path, errors=ERRORS, residues=RESIDUES, supply=1.8, decision=None,
-                    both_high=None, stop=6 * PERIOD + 150 * NS, drop=None, kick=0.0):
+                    both_high=None, stop=8 * PERIOD + 150 * NS, drop=None, kick=0.0):
     """Conversion k: stage 1 samples at k T + 1 ns (phi1e falling), amplifies from
     k T + 4.5 ns (phi2 rising) and is sampled by stage 2 at k T + 101 ns (phi2e falling).
     phi2 and phi2e start high, so the k-th phi2e falling edge lies before conversion k."""
@@ -77,7 +77,7 @@ def settling_record(path, errors=ERRORS, residues=RESIDUES, supply=1.8, decision
     high = decision or supply
 
     # Clock phases
-    for cycle in range(7):
+    for cycle in range(9):
         start = cycle * PERIOD
         record.step("phi2e", start + 101 * NS, 0.0)
         record.step("phi2", start + 102 * NS, 0.0)
@@ -151,21 +151,25 @@ class SettlingFiguresTest(ScriptCase):
                       "residue error -4.2 mV", self.output)
         self.assertIn("conversion 5: input 0.74 V, residue 1.1747 V, 40 ns error 0.28 mV, "
                       "residue error -4.9 mV", self.output)
+        self.assertIn("conversion 6: input 0.3 V, residue 0.2957 V, 40 ns error 0.41 mV, "
+                      "residue error -3.9 mV", self.output)
+        self.assertIn("conversion 7: input 1.5 V, residue 1.4958 V, 40 ns error 0.52 mV, "
+                      "residue error -4.6 mV", self.output)
         self.assertNotIn("conversion 1:", self.output)
-        self.assertNotIn("conversion 6:", self.output)
+        self.assertNotIn("conversion 8:", self.output)
 
     def test_worst_error_in_both_orders(self):
-        for order in ([0.3, -0.9, 0.5, 0.2], [0.2, 0.5, -0.9, 0.3],
-                      [0.9, -0.3, 0.5, 0.2], [0.2, 0.5, -0.3, 0.9]):
+        for order in ([0.3, -0.9, 0.5, 0.2, 0.1, 0.4], [0.4, 0.1, 0.2, 0.5, -0.9, 0.3],
+                      [0.9, -0.3, 0.5, 0.2, 0.1, 0.4], [0.4, 0.1, 0.2, 0.5, -0.3, 0.9]):
             with self.subTest(order=order):
-                errors = {**ERRORS, **dict(zip((2, 3, 4, 5), order))}
+                errors = {**ERRORS, **dict(zip((2, 3, 4, 5, 6, 7), order))}
                 self.assertAlmostEqual(self.figures_of(errors=errors)[0], 0.9, places=4)
 
     def test_spread_in_both_orders(self):
-        for order in ([-3.0, -5.0, -4.0, -4.5], [-4.5, -4.0, -5.0, -3.0],
-                      [1.5, -0.5, 0.0, 0.5], [0.5, 0.0, -0.5, 1.5]):
+        for order in ([-3.0, -5.0, -4.0, -4.5, -3.5, -4.2], [-4.2, -3.5, -4.5, -4.0, -5.0, -3.0],
+                      [1.5, -0.5, 0.0, 0.5, 0.2, 1.0], [1.0, 0.2, 0.5, 0.0, -0.5, 1.5]):
             with self.subTest(order=order):
-                residues = {**RESIDUES, **dict(zip((2, 3, 4, 5), order))}
+                residues = {**RESIDUES, **dict(zip((2, 3, 4, 5, 6, 7), order))}
                 self.assertAlmostEqual(self.figures_of(residues=residues)[1], 2.0, places=4)
 
     def test_threshold_follows_supply(self):
@@ -179,11 +183,11 @@ class SettlingFiguresTest(ScriptCase):
         self.assert_fails(self.run_script(), "both high")
 
     def test_record_ends_before_last_sample(self):
-        settling_record(self.path, stop=5 * PERIOD + 50 * NS)
+        settling_record(self.path, stop=7 * PERIOD + 50 * NS)
         self.assert_fails(self.run_script(), "no falling edge of v(phi2e)")
 
     def test_too_few_conversions(self):
-        settling_record(self.path, stop=4 * PERIOD + 150 * NS)
+        settling_record(self.path, stop=6 * PERIOD + 150 * NS)
         self.assert_fails(self.run_script(), "rising edges of v(phi2)")
 
     def test_supply_at_zero(self):

@@ -1,0 +1,248 @@
+# Stage deck post script tests
+
+import os
+import unittest
+
+from script_case import ROOT, ScriptCase
+from test_settling_figures import CASES, NS, PERIOD, Record
+
+SCRIPT = os.path.join(ROOT, "benches", "stage_figures.py")
+STAGES = ["stage1", "stage2", "stage3", "stage6"]
+INPUTS = ["vin", "r1", "r2", "r3"]
+RESIDUES = ["r1", "r2", "r3", "r6"]
+DECISIONS = [("hi1", "lo1"), ("hi2", "lo2"), ("hi3", "lo3"), ("hi6", "lo6")]
+SUMS = ["xs1.sum", "xs2.sum", "xs3.sum", "xs6.sum"]
+GATES = ["xs1.g", "xs2.g", "xs3.g", "xs6.g"]
+COLUMNS = (["vin", "r1", "r2", "r3", "r6", "phi1", "phi2", "phi1e", "phi2e", "vdd"]
+           + [name for pair in DECISIONS for name in pair]
+           + ["vrefp", "vcm", "vrefn"] + GATES + SUMS)
+VREFP, VCM, VREFN = 1.4996, 0.9003, 0.3004
+
+# Levels of stage.sp, conversion 1 first
+LEVELS = [0.9, 0.300, 1.500, 0.745, 0.755, 1.045, 1.055, 0.2, 0.300, 1.6, 1.500, 0.9]
+TEST = 12
+
+# Known answers of each stage: gain error, residue offset in V, dead zone and rest point in V
+GAINS = [-0.0010, 0.0008, -0.0030, 0.0020]
+OFFSETS = [0.0012, -0.0006, 0.0021, -0.0004]
+ZONES = [0.00030, 0.00045, 0.00060, 0.00020]
+RESTS = [0.00010, -0.00020, 0.00005, 0.00015]
+GATE_REST = 0.8
+
+
+def reference(level):
+    if level > 1.05:
+        return VREFP, 1
+    if level < 0.75:
+        return VREFN, -1
+    return VCM, 0
+
+
+def stage_record(path, gains=GAINS, offsets=OFFSETS, zones=ZONES, rests=RESTS, extra=None,
+                 stuck=None, stop=14.05 * PERIOD, drop=None, supply=1.8):
+    """Stage s (0 to 3) samples conversion k as its early phase falls at k T + s T / 2 - 3 ns,
+    amplifies from 4.5 ns later and hands over as the next early phase falls, T / 2 after
+    its own. extra adds mV to one stage's error in one conversion; stuck keeps one stage's
+    residue still through its dead-zone test."""
+    record = Record(stop)
+    for column in COLUMNS:
+        record.hold(column, 0.0)
+    for column in ("phi2", "phi2e", "vdd"):
+        record.hold(column, supply)
+    for column in RESIDUES:
+        record.hold(column, 0.9)
+    record.hold("vin", 0.9)
+    record.hold("vrefp", VREFP)
+    record.hold("vcm", VCM)
+    record.hold("vrefn", VREFN)
+    for column in SUMS:
+        record.hold(column, VCM)
+    for column in GATES:
+        record.hold(column, GATE_REST)
+
+    # Clock phases, each edge 1 ns long
+    for cycle in range(15):
+        start = cycle * PERIOD
+        record.step("phi2e", start + PERIOD / 2 - 3 * NS, 0.0)
+        record.step("phi2", start + PERIOD / 2 - 1.5 * NS, 0.0)
+        record.step("phi1", start + PERIOD / 2 + 1.5 * NS, supply)
+        record.step("phi1e", start + PERIOD / 2 + 1.5 * NS, supply)
+        record.step("phi1e", start + PERIOD - 3 * NS, 0.0)
+        record.step("phi1", start + PERIOD - 1.5 * NS, 0.0)
+        record.step("phi2", start + PERIOD + 1.5 * NS, supply)
+        record.step("phi2e", start + PERIOD + 1.5 * NS, supply)
+
+    # Conversions down the pipeline
+    for conversion, level in enumerate(LEVELS, start=1):
+        record.step("vin", (conversion - 1 + 0.25) * PERIOD, level)
+        held = level
+        for index in range(4):
+            sampled = conversion * PERIOD + index * PERIOD / 2 - 3 * NS
+            start = sampled + 4.5 * NS
+            handover = sampled + PERIOD / 2
+            value, decision = reference(held)
+            ideal = 2 * held - value
+            error = gains[index] * (ideal - VCM) + offsets[index]
+            if extra and extra[0] == index and extra[1] == conversion:
+                error += extra[2] / 1000
+            final = min(max(ideal + error, 0.0), supply)
+            column = RESIDUES[index]
+
+            # Decision through amplification
+            high, low = DECISIONS[index]
+            if decision > 0:
+                record.step(high, start + 2 * NS, supply)
+                record.step(high, handover + 3 * NS, 0.0)
+            if decision < 0:
+                record.step(low, start + 2 * NS, supply)
+                record.step(low, handover + 3 * NS, 0.0)
+
+            # Residue slews from VCM and holds until the next stage has sampled it
+            record.ramp(column, start, 0.9)
+            record.ramp(column, start + 15 * NS, final)
+
+            # Gate leaves its auto-zero level for its rest point while amplifying
+            gate, summing = GATES[index], SUMS[index]
+            record.ramp(gate, sampled, GATE_REST)
+            record.ramp(gate, start + 15 * NS, GATE_REST + rests[index])
+            if conversion == TEST:
+                half, centre = zones[index] / 2, GATE_REST + rests[index]
+                test = start + 40 * NS
+
+                # Charge ramp: up to the upper edge, down to the lower one and back
+                record.ramp(gate, test + 5 * NS, centre)
+                record.ramp(gate, test + 10 * NS, centre + 0.9 * half)
+                record.ramp(gate, test + 30 * NS, centre - 0.9 * half)
+                record.ramp(gate, test + 40 * NS, centre)
+                record.ramp(summing, test + 5 * NS, VCM)
+                record.ramp(summing, test + 10 * NS, VCM + half)
+                record.ramp(summing, test + 15 * NS, VCM + half)
+                record.ramp(summing, test + 25 * NS, VCM - half)
+                record.ramp(summing, test + 30 * NS, VCM - half)
+                record.ramp(summing, test + 40 * NS, VCM)
+                move = 0.0 if stuck == index else 0.0003
+                record.ramp(column, test + 10 * NS, final)
+                record.ramp(column, test + 15 * NS, final - move)
+                record.ramp(column, test + 25 * NS, final)
+                record.ramp(column, test + 30 * NS, final + move)
+                record.ramp(column, test + 40 * NS, final)
+            record.ramp(column, handover + 1 * NS, final)
+            record.ramp(column, handover + 3 * NS, 0.9)
+            record.ramp(gate, handover + 1 * NS, GATE_REST + rests[index])
+            record.ramp(gate, handover + 3 * NS, GATE_REST)
+            held = final
+
+    record.write(path, [column for column in COLUMNS if column != drop])
+
+
+def expected(gains=GAINS, offsets=OFFSETS, extra=None):
+    """Worst residue error in mV of the in-range conversions, and the largest change between
+    a repeat and the conversion that it repeats."""
+    worst, changes = 0.0, {}
+    for conversion, level in enumerate(LEVELS, start=1):
+        held = level
+        for index in range(4):
+            value, _ = reference(held)
+            ideal = 2 * held - value
+            error = gains[index] * (ideal - VCM) + offsets[index]
+            if extra and extra[0] == index and extra[1] == conversion:
+                error += extra[2] / 1000
+            if 0.25 <= ideal <= 1.55 and 2 <= conversion < TEST:
+                worst = max(worst, 1000 * abs(error))
+            changes[(index, conversion)] = error
+            held = min(max(ideal + error, 0.0), 1.8)
+    recovery = max(1000 * abs(changes[(index, repeat)] - changes[(index, original)])
+                   for index in range(4) for repeat, original in ((9, 2), (11, 3)))
+    return worst, recovery
+
+
+class StageFiguresTest(ScriptCase):
+    script = SCRIPT
+    data_file = "stage.txt"
+    figure_names = tuple(f"{stage}_{name}" for stage in STAGES
+                         for name in ("gain_error_pct", "offset_mv", "rest_mv", "deadzone_mv")) + (
+        "gain_error_pct", "summing_offset_mv", "rest_mv", "residue_error_mv", "recovery_mv",
+        "deadzone_min_mv", "deadzone_max_mv")
+
+    def figures_of(self, **record):
+        stage_record(self.path, **record)
+        return self.figures(self.run_script())
+
+    def test_known_answer(self):
+        figures = self.figures_of()
+        for index, stage in enumerate(STAGES):
+            with self.subTest(stage=stage):
+                self.assertAlmostEqual(figures[f"{stage}_gain_error_pct"], 100 * GAINS[index],
+                                       places=4)
+                self.assertAlmostEqual(figures[f"{stage}_offset_mv"], 1000 * OFFSETS[index],
+                                       places=4)
+                self.assertAlmostEqual(figures[f"{stage}_deadzone_mv"], 1000 * ZONES[index],
+                                       places=4)
+                self.assertAlmostEqual(figures[f"{stage}_rest_mv"], 1000 * RESTS[index],
+                                       delta=0.02 * 1000 * ZONES[index])
+        worst, recovery = expected()
+        self.assertAlmostEqual(figures["gain_error_pct"], 0.3, places=4)
+        self.assertAlmostEqual(figures["summing_offset_mv"], 1.05, places=4)
+        self.assertAlmostEqual(figures["residue_error_mv"], worst, places=3)
+        self.assertAlmostEqual(figures["recovery_mv"], recovery, places=3)
+        self.assertAlmostEqual(figures["deadzone_min_mv"], 0.2, places=4)
+        self.assertAlmostEqual(figures["deadzone_max_mv"], 0.6, places=4)
+
+    def test_conversion_lines(self):
+        self.figures_of()
+        self.assertIn("stage1 conversion 2: input 0.3 V, decision -1", self.output)
+        self.assertIn("stage1 conversion 8: input 0.2 V, decision -1", self.output)
+        self.assertIn("beyond the range", self.output)
+        self.assertNotIn("conversion 1:", self.output)
+
+    def test_worst_gain_and_offset_in_both_orders(self):
+        for gains, offsets in (([-0.004, 0.001, 0.002, 0.0], [0.003, -0.001, 0.0, 0.0]),
+                               ([0.0, 0.002, 0.001, -0.004], [0.0, 0.0, -0.001, 0.003])):
+            with self.subTest(gains=gains):
+                figures = self.figures_of(gains=gains, offsets=offsets)
+                self.assertAlmostEqual(figures["gain_error_pct"], 0.4, places=4)
+                self.assertAlmostEqual(figures["summing_offset_mv"], 1.5, places=4)
+
+    def test_dead_zone_extremes_in_both_orders(self):
+        for zones in ([0.0001, 0.0003, 0.0005, 0.0007], [0.0007, 0.0005, 0.0003, 0.0001]):
+            with self.subTest(zones=zones):
+                figures = self.figures_of(zones=zones)
+                self.assertAlmostEqual(figures["deadzone_min_mv"], 0.1, places=4)
+                self.assertAlmostEqual(figures["deadzone_max_mv"], 0.7, places=4)
+
+    def test_recovery_in_both_orders(self):
+        for extra in ((0, 9, 0.25), (3, 11, -0.25)):
+            with self.subTest(extra=extra):
+                figures = self.figures_of(extra=extra)
+                self.assertAlmostEqual(figures["recovery_mv"], 0.25, places=3)
+
+    def test_rest_point_sign(self):
+        figures = self.figures_of(rests=[-0.0004, 0.0001, 0.0001, 0.0001])
+        self.assertAlmostEqual(figures["stage1_rest_mv"], -0.4, delta=0.01)
+        self.assertAlmostEqual(figures["rest_mv"], 0.4, delta=0.01)
+
+    def test_dead_zone_test_without_response(self):
+        stage_record(self.path, stuck=2)
+        self.assert_fails(self.run_script(), "stage3: the dead-zone test")
+
+    def test_too_few_conversions(self):
+        stage_record(self.path, stop=8 * PERIOD)
+        self.assert_fails(self.run_script(), "no rising edge of v(phi2)")
+
+    def test_missing_file(self):
+        self.assert_fails(self.run_script(), "no data file")
+
+    def test_empty_file(self):
+        self.assert_fails(self.run_script("--file", "empty.txt", directory=CASES), "empty")
+
+    def test_garbled_file(self):
+        self.assert_fails(self.run_script("--file", "stage_garbled.txt", directory=CASES),
+                          "not numeric")
+
+    def test_missing_column(self):
+        stage_record(self.path, drop="xs3.g")
+        self.assert_fails(self.run_script(), "v(xs3.g)")
+
+
+if __name__ == "__main__":
+    unittest.main()
