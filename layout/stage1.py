@@ -1,0 +1,314 @@
+# Stage 1 layout
+
+import os
+
+import klayout.db as db
+
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+
+NWELL = LAYOUT.layer(64, 20)
+DIFF = LAYOUT.layer(65, 20)
+TAP = LAYOUT.layer(65, 44)
+PSDM = LAYOUT.layer(94, 20)
+NSDM = LAYOUT.layer(93, 44)
+LVTN = LAYOUT.layer(125, 44)
+POLY = LAYOUT.layer(66, 20)
+POLYRES = LAYOUT.layer(66, 13)
+RPM = LAYOUT.layer(86, 20)
+NPC = LAYOUT.layer(95, 20)
+LICON = LAYOUT.layer(66, 44)
+LI = LAYOUT.layer(67, 20)
+MCON = LAYOUT.layer(67, 44)
+MET1 = LAYOUT.layer(68, 20)
+VIA1 = LAYOUT.layer(68, 44)
+MET2 = LAYOUT.layer(69, 20)
+VIA2 = LAYOUT.layer(69, 44)
+MET3 = LAYOUT.layer(70, 20)
+VIA3 = LAYOUT.layer(70, 44)
+MET4 = LAYOUT.layer(71, 20)
+CAPM = LAYOUT.layer(89, 44)
+TEXT = {LI: LAYOUT.layer(67, 5), MET1: LAYOUT.layer(68, 5), MET2: LAYOUT.layer(69, 5),
+        MET3: LAYOUT.layer(70, 5), MET4: LAYOUT.layer(71, 5)}
+
+TRACK = 0.26
+PITCH = 0.5
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layer).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(cell, layer, x, y, half):
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(TEXT[layer]).insert(db.Text(text, nm(x), nm(y)))
+
+
+def wire(cell, layer, points, width):
+    """Manhattan wire through points, ends extended by half its width."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+# Contacts and vias
+
+def mcon(cell, x, y):
+    square(cell, MCON, x, y, 0.085)
+    square(cell, LI, x, y, 0.085)
+    rect(cell, MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+
+def via1(cell, x, y):
+    square(cell, VIA1, x, y, 0.075)
+    rect(cell, MET1, x - 0.13, y - 0.175, x + 0.13, y + 0.175)
+    rect(cell, MET2, x - 0.175, y - 0.13, x + 0.175, y + 0.13)
+
+
+def via2(cell, x, y):
+    square(cell, VIA2, x, y, 0.1)
+    square(cell, MET2, x, y, 0.185)
+    square(cell, MET3, x, y, 0.25)
+
+
+def via3(cell, x, y):
+    square(cell, VIA3, x, y, 0.1)
+    square(cell, MET3, x, y, 0.25)
+    square(cell, MET4, x, y, 0.25)
+
+
+def stack(cell, x, y, low, high):
+    """Vias from metal low up to metal high (0 is li)."""
+    for level in range(low, high):
+        (mcon, via1, via2, via3)[level](cell, x, y)
+
+
+# Devices
+
+def mos(cell, x, y, w, l, kind, lvt=False, gate_side=-1):
+    """One-finger MOSFET with its gate vertical at x.
+
+    An NMOS has its diffusion from y up to y + w and its gate contact above; a PMOS from y down to
+    y - w and its gate contact below. The gate is brought in li to a column 0.5 um beside the
+    terminal on gate_side. Returns the columns of both terminals and of the gate, and the rows where
+    their met1 ends.
+    """
+    sign = 1 if kind == "n" else -1
+    edge = y + sign * w
+    centre = y + sign * w / 2
+    left, right = x - l / 2 - 0.145, x + l / 2 + 0.145
+    rect(cell, DIFF, x - l / 2 - 0.29, y, x + l / 2 + 0.29, edge)
+    if lvt:
+        rect(cell, LVTN, x - l / 2 - 0.47, y - sign * 0.18, x + l / 2 + 0.47, edge + sign * 0.18)
+
+    # source and drain contacts
+    count = max(1, int((w - 0.25) / 0.34 + 1e-6) + 1)
+    span = (count - 1) * 0.34 + 0.17
+    strip = max(span + 0.16, 0.42)
+    vias = max(1, int((strip - 0.17) / 0.36 + 1e-6) + 1)
+    for column in (left, right):
+        for n in range(count):
+            square(cell, LICON, column, centre + (n - (count - 1) / 2) * 0.34, 0.085)
+        rect(cell, LI, column - 0.085, centre - strip / 2, column + 0.085, centre + strip / 2)
+        for n in range(vias):
+            mcon(cell, column, centre + (n - (vias - 1) / 2) * 0.36)
+        reach = (vias - 1) * 0.18 + 0.145
+        rect(cell, MET1, column - 0.13, centre - reach, column + 0.13, centre + reach)
+
+    # gate and its contact
+    pad = edge + sign * 0.335
+    rect(cell, POLY, x - l / 2, y - sign * 0.13, x + l / 2, pad + sign * 0.135)
+    rect(cell, POLY, x - 0.165, pad - 0.135, x + 0.165, pad + 0.135)
+    square(cell, LICON, x, pad, 0.085)
+    square(cell, NPC, x, pad, 0.185)
+    column = left - 0.5 if gate_side < 0 else right + 0.5
+    rect(cell, LI, min(column, x) - 0.165, pad - 0.085, max(column, x) + 0.165, pad + 0.085)
+    mcon(cell, column, pad)
+    rect(cell, MET1, column - 0.13, pad - 0.145, column + 0.13, pad + 0.145)
+    return {"a": (left, centre), "b": (right, centre), "g": (column, pad), "edge": edge,
+            "left": x - l / 2 - 0.29, "right": x + l / 2 + 0.29}
+
+
+def tap(cell, x1, y1, x2, y2, kind):
+    """Contacted tap strip with its implant; a met1 rail is drawn over it."""
+    rect(cell, TAP, x1, y1, x2, y2)
+    rect(cell, PSDM if kind == "p" else NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    horizontal = x2 - x1 >= y2 - y1
+    length, (cx, cy) = (x2 - x1 if horizontal else y2 - y1), ((x1 + x2) / 2, (y1 + y2) / 2)
+    count = max(1, int((length - 0.41) / 0.34 + 1e-6) + 1)
+    vias = max(1, int((length - 0.41) / 0.36 + 1e-6) + 1)
+    for n in range(count):
+        offset = (n - (count - 1) / 2) * 0.34
+        square(cell, LICON, cx + offset if horizontal else cx, cy if horizontal else cy + offset, 0.085)
+    reach = (count - 1) * 0.17 + 0.165
+    if horizontal:
+        rect(cell, LI, cx - reach, cy - 0.085, cx + reach, cy + 0.085)
+    else:
+        rect(cell, LI, cx - 0.085, cy - reach, cx + 0.085, cy + reach)
+    for n in range(vias):
+        offset = (n - (vias - 1) / 2) * 0.36
+        mcon(cell, cx + offset if horizontal else cx, cy if horizontal else cy + offset)
+    rect(cell, MET1, x1, y1, x2, y2)
+
+
+def res_high_po(cell, x, y, length):
+    """0.35 um high-resistance poly, horizontal, its body from x to x + length; 2 um heads."""
+    head = 2.08
+    x1, x2 = x - head, x + length + head
+    rect(cell, POLY, x1, y, x2, y + 0.35)
+    rect(cell, POLYRES, x, y, x + length, y + 0.35)
+    rect(cell, PSDM, x1 - 0.11, y - 0.11, x2 + 0.11, y + 0.46)
+    rect(cell, NPC, x1 - 0.095, y - 0.095, x2 + 0.095, y + 0.445)
+    rect(cell, RPM, x1 - 0.2, y - 0.46, x2 + 0.2, y + 0.81)
+    ends = []
+    for left, right in ((x1, x + 0.08), (x + length - 0.08, x2)):
+        rect(cell, LICON, left + 0.08, y + 0.08, right - 0.08, y + 0.27)
+        rect(cell, LI, left, y, right, y + 0.35)
+        first = left + 0.18 if left == x1 else left + 0.175
+        for n in range(6):
+            square(cell, MCON, first + n * 0.36, y + 0.175, 0.085)
+        rect(cell, MET1, left + 0.03, y + 0.05, right - 0.03, y + 0.3)
+        ends.append(((left + right) / 2, y + 0.175))
+    return ends
+
+
+# Rows and channels
+
+def half_row(cell, kind, y, start, devices, side, spacing=0.6):
+    """Place devices outward from start, to the right (side 1) or mirrored to the left (side -1).
+
+    Each device is (name, w, l, lvt, inner net, outer net, gate net); its gate column is outward.
+    Returns {name: pins}, with each pin as (x, y where its met1 ends, net).
+    """
+    pins, cursor = {}, start
+    for name, w, l, lvt, inner, outer, gate, *more in devices:
+        gap = more[0] if more else spacing
+        centre = cursor + l / 2 + 0.29
+        found = mos(cell, side * centre, y, w, l, kind, lvt, gate_side=side)
+        a, b = (inner, outer) if side > 0 else (outer, inner)
+        pins[name] = [(*found["a"], a), (*found["b"], b), (*found["g"], gate)]
+        cursor = centre + l / 2 + 0.29 + 0.485 + gap
+    return pins, cursor
+
+
+def hookup(cell, pins, tracks, rails, toward):
+    """Run each pin's met1 to its rail, or to its net's met2 track with a via; returns the unrouted."""
+    spans, left = {}, []
+    for x, y, net in pins:
+        if net in rails:
+            wire(cell, MET1, [(x, y), (x, rails[net])], TRACK)
+        elif net in tracks:
+            wire(cell, MET1, [(x, y), (x, tracks[net])], TRACK)
+            via1(cell, x, tracks[net])
+            spans.setdefault(net, []).append(x)
+        else:
+            left.append((x, y, net))
+    return spans, left
+
+
+def tracks_of(cell, tracks, spans, reach=()):
+    for net, xs in spans.items():
+        xs = xs + [x for name, x in reach if name == net]
+        wire(cell, MET2, [(min(xs), tracks[net]), (max(xs), tracks[net])], TRACK)
+
+
+# StrongARM comparator
+
+def strongarm():
+    cell = LAYOUT.create_cell("strongarm")
+    bottom, rail = 0.505, 0.0
+    left_n = [("inp", 3.5, 0.4, True, "tail", "drain_p", "inp"),
+              ("latch_np", 1.4, 0.3, True, "drain_p", "latch_p", "latch_n"),
+              ("cancel_p", 1.5, 0.93, True, "clk_slow", "clk_slow", "inp"),
+              ("out_pn", 0.5, 0.15, False, "outp", "vss", "latch_p")]
+    right_n = [("inn", 3.5, 0.4, True, "tail", "drain_n", "inn"),
+               ("latch_nn", 1.4, 0.3, True, "drain_n", "latch_n", "latch_p"),
+               ("cancel_n", 1.5, 0.93, True, "clk_slow", "clk_slow", "inn"),
+               ("out_nn", 0.5, 0.15, False, "outn", "vss", "latch_n")]
+    left_p = [("latch_pp", 0.6, 0.15, False, "latch_p", "vdd", "latch_n"),
+              ("reset_lp", 0.42, 0.15, False, "latch_p", "vdd", "clk"),
+              ("reset_dp", 0.42, 0.15, False, "drain_p", "vdd", "clk"),
+              ("out_pp", 1.0, 0.15, False, "outp", "vdd", "latch_p")]
+    right_p = [("latch_pn", 0.6, 0.15, False, "latch_n", "vdd", "latch_p"),
+               ("reset_ln", 0.42, 0.15, False, "latch_n", "vdd", "clk"),
+               ("reset_dn", 0.42, 0.15, False, "drain_n", "vdd", "clk"),
+               ("out_np", 1.0, 0.15, False, "outn", "vdd", "latch_n")]
+    order = ["clk_tail", "tail", "clk_slow", "inp", "inn", "latch_p", "latch_n", "drain_p", "drain_n",
+             "outp", "outn", "clk"]
+
+    # NMOS row, the tail at the centre
+    tail = mos(cell, 0, bottom, 4, 0.15, "n", gate_side=-1)
+    npins = [(*tail["a"], "vss"), (*tail["b"], "tail"), (*tail["g"], "clk_tail")]
+    for devices, side in ((left_n, -1), (right_n, 1)):
+        found, edge = half_row(cell, "n", bottom, 1.265, devices, side)
+        npins += [pin for pins in found.values() for pin in pins]
+    half = edge
+
+    # channel and PMOS row
+    first = bottom + 4 + 0.335 + 0.145 + 0.35
+    tracks = {net: first + n * PITCH for n, net in enumerate(order)}
+    top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + 1.0
+    ppins = []
+    for devices, side in ((left_p, -1), (right_p, 1)):
+        found, edge = half_row(cell, "p", top, 0.45, devices, side, 0.8)
+        ppins += [pin for pins in found.values() for pin in pins]
+    half = max(half, edge)
+
+    # taps, well and implants
+    tap(cell, -half, rail - 0.205, half, rail + 0.205, "p")
+    rect(cell, NSDM, -half - 0.125, rail + 0.33, half + 0.125, bottom + 4 + 0.125)
+    well = top + 0.505
+    tap(cell, -half, well - 0.205, half, well + 0.205, "n")
+    rect(cell, PSDM, -half - 0.125, top - 1.125, half + 0.125, well - 0.33)
+    rect(cell, NWELL, -half - 0.33, top - 1.2, half + 0.33, well + 0.4)
+
+    # kickback delay resistor under the vss rail
+    clock_end, slow_end = res_high_po(cell, -3.0, -1.3, 6.0)
+
+    # wiring
+    rails = {"vss": rail, "vdd": well}
+    spans = {}
+    for pins in (npins, ppins):
+        found, left = hookup(cell, pins, tracks, rails, 0)
+        for net, xs in found.items():
+            spans.setdefault(net, []).extend(xs)
+    reach = []
+    for (x, y), nets in ((clock_end, ("clk_tail", "clk")), (slow_end, ("clk_slow",))):
+        riser = x + 0.4 if x < 0 else x - 0.4
+        via1(cell, x - 0.5 if x < 0 else x + 0.5, y)
+        wire(cell, MET2, [(x - 0.5 if x < 0 else x + 0.5, y), (riser, y)], TRACK)
+        via2(cell, riser, y)
+        wire(cell, MET3, [(riser, y), (riser, max(tracks[net] for net in nets))], 0.3)
+        for net in nets:
+            via2(cell, riser, tracks[net])
+            reach.append((net, riser))
+    ports = {"inp": -half + 0.5, "inn": half - 0.5, "outp": -half + 0.5, "outn": half - 0.5, "clk": -half + 0.5}
+    reach += list(ports.items())
+    tracks_of(cell, tracks, spans, reach)
+
+    # port labels
+    for net, x in ports.items():
+        label(cell, MET2, net, x, tracks[net])
+    label(cell, MET1, "vss", 0, rail)
+    label(cell, MET1, "vdd", 0, well)
+    return cell, {net: (x, tracks[net]) for net, x in ports.items()}, half, (rail, well)
+
+
+def main():
+    comparator, ports, half, rails = strongarm()
+    top = LAYOUT.create_cell("stage1")
+    top.insert(db.CellInstArray(comparator.cell_index(), db.Trans(0, 0)))
+    os.makedirs("build/layout", exist_ok=True)
+    LAYOUT.write("build/layout/stage1.gds")
+    print("wrote build/layout/stage1.gds")
+
+
+if __name__ == "__main__":
+    main()
