@@ -198,24 +198,31 @@ def half_row(cell, kind, y, start, devices, side, spacing=0.6):
     return pins, cursor
 
 
-def hookup(cell, pins, tracks, rails, toward):
-    """Run each pin's met1 to its rail, or to its net's met2 track with a via; returns the unrouted."""
-    spans, left = {}, []
+def frame(cell, x1, x2, bottom, ntall, top, ptall):
+    """Taps, well and implants around an NMOS row (diffusions from bottom up) and a PMOS row (down from top)."""
+    rail, well = bottom - 0.505, top + 0.505
+    tap(cell, x1, rail - 0.205, x2, rail + 0.205, "p")
+    rect(cell, NSDM, x1 - 0.125, rail + 0.33, x2 + 0.125, bottom + ntall + 0.125)
+    tap(cell, x1, well - 0.205, x2, well + 0.205, "n")
+    rect(cell, PSDM, x1 - 0.125, top - ptall - 0.125, x2 + 0.125, well - 0.33)
+    rect(cell, NWELL, x1 - 0.33, top - ptall - 0.2, x2 + 0.33, well + 0.4)
+    return {"vss": rail, "vdd": well}
+
+
+def connect(cell, pins, tracks, rails, reach=()):
+    spans = {}
     for x, y, net in pins:
         if net in rails:
             wire(cell, MET1, [(x, y), (x, rails[net])], TRACK)
-        elif net in tracks:
-            wire(cell, MET1, [(x, y), (x, tracks[net])], TRACK)
-            via1(cell, x, tracks[net])
-            spans.setdefault(net, []).append(x)
         else:
-            left.append((x, y, net))
-    return spans, left
-
-
-def tracks_of(cell, tracks, spans, reach=()):
+            near = [other for other in spans.get(net, []) if abs(other - x) < 0.5]
+            wire(cell, MET1, [(x, y), (x, tracks[net])] + [(other, tracks[net]) for other in near[:1]], TRACK)
+            if not near:
+                via1(cell, x, tracks[net])
+                spans.setdefault(net, []).append(x)
+    for net, x in reach:
+        spans.setdefault(net, []).append(x)
     for net, xs in spans.items():
-        xs = xs + [x for name, x in reach if name == net]
         wire(cell, MET2, [(min(xs), tracks[net]), (max(xs), tracks[net])], TRACK)
 
 
@@ -223,7 +230,7 @@ def tracks_of(cell, tracks, spans, reach=()):
 
 def strongarm():
     cell = LAYOUT.create_cell("strongarm")
-    bottom, rail = 0.505, 0.0
+    bottom = 0.505
     left_n = [("inp", 3.5, 0.4, True, "tail", "drain_p", "inp"),
               ("latch_np", 1.4, 0.3, True, "drain_p", "latch_p", "latch_n"),
               ("cancel_p", 1.5, 0.93, True, "clk_slow", "clk_slow", "inp"),
@@ -261,24 +268,12 @@ def strongarm():
         ppins += [pin for pins in found.values() for pin in pins]
     half = max(half, edge)
 
-    # taps, well and implants
-    tap(cell, -half, rail - 0.205, half, rail + 0.205, "p")
-    rect(cell, NSDM, -half - 0.125, rail + 0.33, half + 0.125, bottom + 4 + 0.125)
-    well = top + 0.505
-    tap(cell, -half, well - 0.205, half, well + 0.205, "n")
-    rect(cell, PSDM, -half - 0.125, top - 1.125, half + 0.125, well - 0.33)
-    rect(cell, NWELL, -half - 0.33, top - 1.2, half + 0.33, well + 0.4)
+    rails = frame(cell, -half, half, bottom, 4.0, top, 1.0)
 
     # kickback delay resistor under the vss rail
     clock_end, slow_end = res_high_po(cell, -3.0, -1.3, 6.0)
 
     # wiring
-    rails = {"vss": rail, "vdd": well}
-    spans = {}
-    for pins in (npins, ppins):
-        found, left = hookup(cell, pins, tracks, rails, 0)
-        for net, xs in found.items():
-            spans.setdefault(net, []).extend(xs)
     reach = []
     for (x, y), nets in ((clock_end, ("clk_tail", "clk")), (slow_end, ("clk_slow",))):
         riser = x + 0.4 if x < 0 else x - 0.4
@@ -290,21 +285,77 @@ def strongarm():
             via2(cell, riser, tracks[net])
             reach.append((net, riser))
     ports = {"inp": -half + 0.5, "inn": half - 0.5, "outp": -half + 0.5, "outn": half - 0.5, "clk": -half + 0.5}
-    reach += list(ports.items())
-    tracks_of(cell, tracks, spans, reach)
+    connect(cell, npins + ppins, tracks, rails, reach + list(ports.items()))
 
     # port labels
     for net, x in ports.items():
         label(cell, MET2, net, x, tracks[net])
-    label(cell, MET1, "vss", 0, rail)
-    label(cell, MET1, "vdd", 0, well)
-    return cell, {net: (x, tracks[net]) for net, x in ports.items()}, half, (rail, well)
+    label(cell, MET1, "vss", 0, rails["vss"])
+    label(cell, MET1, "vdd", 0, rails["vdd"])
+    return cell, {net: (x, tracks[net]) for net, x in ports.items()}, half, rails
+
+
+
+# DAC reference selection
+
+def dac_switch():
+    cell = LAYOUT.create_cell("dac_switch")
+    nmos = [("xnp2", 0.42, 0.15, False, "vss", "n1", "hi"),
+            ("xnp", 0.42, 0.15, False, "n1", "selp_n", "pa"),
+            ("xip", 0.42, 0.15, False, "vss", "selp", "selp_n"),
+            ("xnn2", 0.42, 0.15, False, "vss", "n2", "lo"),
+            ("xnn", 0.42, 0.15, False, "n2", "seln_n", "pa"),
+            ("xin", 0.42, 0.15, False, "vss", "seln", "seln_n"),
+            ("xnm1", 0.42, 0.15, False, "vss", "mid", "hi"),
+            ("xnm2", 0.42, 0.15, False, "vss", "mid", "lo"),
+            ("xnm4", 0.42, 0.15, False, "vss", "n4", "mid"),
+            ("xnm3", 0.42, 0.15, False, "n4", "selm_n", "pa"),
+            ("xim", 0.42, 0.15, False, "vss", "selm", "selm_n", 0.9),
+            ("xtpn", 2, 0.15, True, "vrefp", "bot", "selp"),
+            ("xtmn", 2, 0.15, True, "vcm", "bot", "selm"),
+            ("xtnn", 2, 0.15, True, "vrefn", "bot", "seln")]
+    pmos = [("xpp2", 0.42, 0.15, False, "vdd", "selp_n", "hi"),
+            ("xpp", 0.42, 0.15, False, "vdd", "selp_n", "pa"),
+            ("xipp", 0.84, 0.15, False, "vdd", "selp", "selp_n"),
+            ("xpn2", 0.42, 0.15, False, "vdd", "seln_n", "lo"),
+            ("xpn", 0.42, 0.15, False, "vdd", "seln_n", "pa"),
+            ("xinp", 0.84, 0.15, False, "vdd", "seln", "seln_n"),
+            ("xpm1", 0.84, 0.15, False, "vdd", "n3", "hi"),
+            ("xpm2", 0.84, 0.15, False, "n3", "mid", "lo"),
+            ("xpm4", 0.42, 0.15, False, "vdd", "selm_n", "mid"),
+            ("xpm3", 0.42, 0.15, False, "vdd", "selm_n", "pa"),
+            ("ximp", 0.84, 0.15, False, "vdd", "selm", "selm_n", 0.9),
+            ("xtpp", 4, 0.35, True, "vrefp", "bot", "selp_n"),
+            ("xtmp", 4, 0.35, True, "vcm", "bot", "selm_n"),
+            ("xtnp", 4, 0.35, True, "vrefn", "bot", "seln_n")]
+    order = ["hi", "lo", "pa", "selp", "n1", "seln", "n2", "mid", "selm", "n4", "vrefp", "selp_n", "seln_n", "n3",
+             "bot", "selm_n", "vrefn", "vcm"]
+    bottom = 0.505
+    found, right = half_row(cell, "n", bottom, 0.0, nmos, 1)
+    npins = [pin for pins in found.values() for pin in pins]
+    first = bottom + 2 + 0.335 + 0.145 + 0.35
+    tracks = {net: first + n * PITCH for n, net in enumerate(order)}
+    top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + 4.0
+    found, edge = half_row(cell, "p", top, 0.0, pmos, 1)
+    ppins = [pin for pins in found.values() for pin in pins]
+    right = max(right, edge)
+    rails = frame(cell, -0.6, right, bottom, 2.0, top, 4.0)
+    ports = {net: right - 0.3 for net in ("bot", "vrefp", "vcm", "vrefn")}
+    ports.update({net: -0.3 for net in ("hi", "lo", "pa")})
+    connect(cell, npins + ppins, tracks, rails, list(ports.items()))
+    for net, x in ports.items():
+        label(cell, MET2, net, x, tracks[net])
+    label(cell, MET1, "vss", 0, rails["vss"])
+    label(cell, MET1, "vdd", 0, rails["vdd"])
+    return cell, {net: (x, tracks[net]) for net, x in ports.items()}, right, rails
 
 
 def main():
     comparator, ports, half, rails = strongarm()
+    dac, ports, right, rails = dac_switch()
     top = LAYOUT.create_cell("stage1")
     top.insert(db.CellInstArray(comparator.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(dac.cell_index(), db.Trans(0, 30000)))
     os.makedirs("build/layout", exist_ok=True)
     LAYOUT.write("build/layout/stage1.gds")
     print("wrote build/layout/stage1.gds")
