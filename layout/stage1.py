@@ -179,6 +179,29 @@ def res_high_po(cell, x, y, length):
     return ends
 
 
+def mim(cell, x, y, w, l, tab="right"):
+    """cap_mim_m3_1 from (x, y): met3 plate with a via2 column on a tab, met4 over a via3 array.
+
+    Returns the centre line of the tab's via2 column, or None without a tab.
+    """
+    rect(cell, CAPM, x, y, x + w, y + l)
+    count = [int((size - 0.8) / 0.4 + 1e-6) + 1 for size in (w, l)]
+    offset = [(size - (n - 1) * 0.4 - 0.2) / 2 for size, n in zip((w, l), count)]
+    for i in range(count[0]):
+        for j in range(count[1]):
+            rect(cell, VIA3, x + offset[0] + i * 0.4, y + offset[1] + j * 0.4,
+                 x + offset[0] + i * 0.4 + 0.2, y + offset[1] + j * 0.4 + 0.2)
+    rect(cell, MET4, x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    if tab == "right":
+        rect(cell, MET3, x - 0.2, y - 0.2, x + w + 0.75, y + l + 0.2)
+        vias = int((l - 0.6) / 0.5 + 1e-6) + 1
+        for n in range(vias):
+            via2(cell, x + w + 0.45, y + l / 2 + (n - (vias - 1) / 2) * 0.5)
+        return x + w + 0.45
+    rect(cell, MET3, x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    return None
+
+
 # Rows and channels
 
 def half_row(cell, kind, y, start, devices, side, spacing=0.6):
@@ -198,15 +221,25 @@ def half_row(cell, kind, y, start, devices, side, spacing=0.6):
     return pins, cursor
 
 
-def frame(cell, x1, x2, bottom, ntall, top, ptall):
-    """Taps, well and implants around an NMOS row (diffusions from bottom up) and a PMOS row (down from top)."""
-    rail, well = bottom - 0.505, top + 0.505
+def nframe(cell, x1, x2, bottom, tall):
+    """Substrate tap and n+ implant of an NMOS row whose diffusions start at bottom."""
+    rail = bottom - 0.505
     tap(cell, x1, rail - 0.205, x2, rail + 0.205, "p")
-    rect(cell, NSDM, x1 - 0.125, rail + 0.33, x2 + 0.125, bottom + ntall + 0.125)
+    rect(cell, NSDM, x1 - 0.125, rail + 0.33, x2 + 0.125, bottom + tall + 0.125)
+    return rail
+
+
+def pframe(cell, x1, x2, top, tall):
+    """Well, well tap and p+ implant of a PMOS row whose diffusions end at top."""
+    well = top + 0.505
     tap(cell, x1, well - 0.205, x2, well + 0.205, "n")
-    rect(cell, PSDM, x1 - 0.125, top - ptall - 0.125, x2 + 0.125, well - 0.33)
-    rect(cell, NWELL, x1 - 0.33, top - ptall - 0.2, x2 + 0.33, well + 0.4)
-    return {"vss": rail, "vdd": well}
+    rect(cell, PSDM, x1 - 0.125, top - tall - 0.125, x2 + 0.125, well - 0.33)
+    rect(cell, NWELL, x1 - 0.33, top - tall - 0.2, x2 + 0.33, well + 0.4)
+    return well
+
+
+def frame(cell, x1, x2, bottom, ntall, top, ptall):
+    return {"vss": nframe(cell, x1, x2, bottom, ntall), "vdd": pframe(cell, x1, x2, top, ptall)}
 
 
 def connect(cell, pins, tracks, rails, reach=()):
@@ -350,12 +383,76 @@ def dac_switch():
     return cell, {net: (x, tracks[net]) for net, x in ports.items()}, right, rails
 
 
+
+# Bootstrapped input switch
+
+def bootstrap_switch():
+    cell = LAYOUT.create_cell("bootstrap_switch")
+    nmos = [("pulldown", 2, 0.15, False, "vss", "pulldown", "clk_n"),
+            ("cascode", 2, 0.15, False, "pulldown", "gate", "vdd_n"),
+            ("switch", 5, 0.15, False, "vin", "vout", "gate"),
+            ("input", 2, 0.15, False, "vin", "bottom", "gate"),
+            ("clamp", 2, 0.15, False, "vss", "bottom", "clamp"),
+            ("clamp_n", 0.42, 0.8, False, "vss", "clamp", "clk"),
+            ("follow", 1, 0.15, False, "bottom", "top_gate", "gate"),
+            ("start", 1, 0.15, False, "bottom", "top_gate", "clk"),
+            ("charge", 2, 0.15, False, "vdd_n", "top", "pump_b"),
+            ("pump_a", 1, 0.15, False, "vdd_n", "pump_a", "pump_b"),
+            ("pump_b", 1, 0.15, False, "vdd_n", "pump_b", "pump_a")]
+    pmos = [("clamp_p", 1, 0.15, False, "vdd", "clamp", "clk"),
+            ("release", 1, 0.15, False, "vdd", "top_gate", "clk")]
+    order = ["clk_n", "pulldown", "vin", "vout", "bottom", "pump_a", "pump_b", "vdd_n", "clamp", "top", "gate",
+             "clk", "top_gate"]
+    bottom = 0.505
+    found, right = half_row(cell, "n", bottom, 0.0, nmos, 1)
+    npins = [pin for pins in found.values() for pin in pins]
+    first = bottom + 5 + 0.335 + 0.145 + 0.35
+    tracks = {net: first + n * PITCH for n, net in enumerate(order)}
+    top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + 4.0
+    found, middle = half_row(cell, "p", top, 0.0, pmos, 1)
+    ppins = [pin for pins in found.values() for pin in pins]
+    rails = {"vss": nframe(cell, -0.6, right, bottom, 5.0), "vdd": pframe(cell, -0.6, middle - 0.1, top, 1.0)}
+    ppins.append((middle - 0.3, rails["vdd"], "vdd_n"))
+
+    # top-plate switch in its own well on the top plate
+    found, edge = half_row(cell, "p", top, middle + 2.1, [("top", 4, 0.15, False, "top", "gate", "top_gate")], 1)
+    ppins += found["top"]
+    right = max(edge, right)
+    well = pframe(cell, middle + 1.9, right, top, 4.0)
+    ppins.append((right - 0.3, well, "top"))
+
+    # boost and pump capacitors above, each with a met3 riser from its plate and one from its top
+    base = well + 2.5
+    risers = []
+    for x, size, plate, cover in ((0.0, 10.0, "bottom", "top"), (12.0, 3.5, "clk", "pump_a"), (17.5, 3.5, "clk_n", "pump_b")):
+        mim(cell, x, base, size, size, tab=None)
+        rect(cell, MET3, x + 0.5, tracks[plate], x + 1.0, base)
+        via2(cell, x + 0.75, tracks[plate])
+        island = x + 2.75
+        rect(cell, MET4, island - 0.25, base - 1.7, island + 0.25, base + 0.5)
+        via3(cell, island, base - 1.7)
+        wire(cell, MET3, [(island, base - 1.7), (island, tracks[cover])], 0.5)
+        via2(cell, island, tracks[cover])
+        risers += [(plate, x + 0.75), (cover, island)]
+
+    # wiring and ports
+    ports = {"vin": -0.3, "vout": right - 0.3, "clk": -0.3, "clk_n": -0.3}
+    connect(cell, npins + ppins, tracks, rails, risers + list(ports.items()))
+    for net, x in ports.items():
+        label(cell, MET2, net, x, tracks[net])
+    label(cell, MET1, "vss", 0, rails["vss"])
+    label(cell, MET1, "vdd", 0, rails["vdd"])
+    return cell, {net: (x, tracks[net]) for net, x in ports.items()}, right, rails
+
+
 def main():
     comparator, ports, half, rails = strongarm()
     dac, ports, right, rails = dac_switch()
     top = LAYOUT.create_cell("stage1")
     top.insert(db.CellInstArray(comparator.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(dac.cell_index(), db.Trans(0, 30000)))
+    boot = bootstrap_switch()[0]
+    top.insert(db.CellInstArray(boot.cell_index(), db.Trans(40000, 0)))
     os.makedirs("build/layout", exist_ok=True)
     LAYOUT.write("build/layout/stage1.gds")
     print("wrote build/layout/stage1.gds")

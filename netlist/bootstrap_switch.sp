@@ -8,8 +8,6 @@ XMswitch vout gate vin vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.
 * boost capacitor, about 200 fF
 * 10 um square: gate drive of 0.88 to 0.9 vdd with vin at 1.5 V
 XCboost top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* bottom-plate parasitic to substrate, estimated
-Cbottom bottom vss 5f
 
 * bottom plate to vin while on
 * 2 um: bottom plate follows vin within 0.5 ns

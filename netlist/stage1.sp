@@ -53,21 +53,4 @@ xck2p ckc ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * sub-ADC comparators
 xchi vin th_hi ckc hi hi_n vdd vss strongarm
 xclo th_lo vin ckc lo lo_n vdd vss strongarm
-
-* estimated wire loads
-* summing node kept short, with the bottom plate of C_AZ; bottom plates include the MIM
-* plate to substrate
-cw_sum sum vss 9f
-cw_bs bs vss 8f
-cw_bf bf vss 8f
-cw_out out vss 15f
-cw_ckc ckc vss 5f
-
-* amplifier inner nodes
-* g meets the top plate of C_AZ; vcp carries the separate well of MBP
-cw_g g vss 3f
-cw_v1 v1 vss 2f
-cw_vcp vcp vss 2.5f
-cw_vcn vcn vss 1.5f
-cw_x x vss 1f
 .ends stage1
