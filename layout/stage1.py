@@ -216,7 +216,7 @@ def half_row(cell, kind, y, start, devices, side, spacing=0.6):
         centre = cursor + l / 2 + 0.29
         found = mos(cell, side * centre, y, w, l, kind, lvt, gate_side=side)
         a, b = (inner, outer) if side > 0 else (outer, inner)
-        pins[name] = [(*found["a"], a), (*found["b"], b), (*found["g"], gate)]
+        pins.setdefault(name, []).extend([(*found["a"], a), (*found["b"], b), (*found["g"], gate)])
         cursor = centre + l / 2 + 0.29 + 0.485 + gap
     return pins, cursor
 
@@ -257,6 +257,7 @@ def connect(cell, pins, tracks, rails, reach=()):
         spans.setdefault(net, []).append(x)
     for net, xs in spans.items():
         wire(cell, MET2, [(min(xs), tracks[net]), (max(xs), tracks[net])], TRACK)
+    return spans
 
 
 # StrongARM comparator
@@ -363,25 +364,58 @@ def dac_switch():
             ("xtnp", 4, 0.35, True, "vrefn", "bot", "seln_n")]
     order = ["hi", "lo", "pa", "selp", "n1", "seln", "n2", "mid", "selm", "n4", "vrefp", "selp_n", "seln_n", "n3",
              "bot", "selm_n", "vrefn", "vcm"]
-    bottom = 0.505
+    return two_rows(cell, nmos, pmos, order, {"hi": -1, "lo": -1, "pa": -1, "bot": 1, "vrefp": 1, "vcm": 1, "vrefn": 1})
+
+
+def two_rows(cell, nmos, pmos, order, ports, shift=0.0):
+    """An NMOS row, a channel with one met2 track per net in order (from the bottom), and a PMOS row.
+
+    ports gives each port's side (-1 left, 1 right), where its track ends and is labelled.
+    """
+    bottom, ntall, ptall = 0.505, max(one[1] for one in nmos), max(one[1] for one in pmos)
     found, right = half_row(cell, "n", bottom, 0.0, nmos, 1)
     npins = [pin for pins in found.values() for pin in pins]
-    first = bottom + 2 + 0.335 + 0.145 + 0.35
+    first = bottom + ntall + 0.335 + 0.145 + 0.35
     tracks = {net: first + n * PITCH for n, net in enumerate(order)}
-    top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + 4.0
-    found, edge = half_row(cell, "p", top, 0.0, pmos, 1)
+    top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + ptall
+    found, edge = half_row(cell, "p", top, shift, pmos, 1)
     ppins = [pin for pins in found.values() for pin in pins]
     right = max(right, edge)
-    rails = frame(cell, -0.6, right, bottom, 2.0, top, 4.0)
-    ports = {net: right - 0.3 for net in ("bot", "vrefp", "vcm", "vrefn")}
-    ports.update({net: -0.3 for net in ("hi", "lo", "pa")})
-    connect(cell, npins + ppins, tracks, rails, list(ports.items()))
-    for net, x in ports.items():
+    rails = frame(cell, -0.6, right, bottom, ntall, top, ptall)
+    ends = {net: (-0.3 if side < 0 else right - 0.3) for net, side in ports.items()}
+    connect(cell, npins + ppins, tracks, rails, list(ends.items()))
+    for net, x in ends.items():
         label(cell, MET2, net, x, tracks[net])
     label(cell, MET1, "vss", 0, rails["vss"])
     label(cell, MET1, "vdd", 0, rails["vdd"])
-    return cell, {net: (x, tracks[net]) for net, x in ports.items()}, right, rails
+    return cell, {net: (x, tracks[net]) for net, x in ends.items()}, right, rails
 
+
+# MDAC switches and comparator clock
+
+def switches():
+    cell = LAYOUT.create_cell("switches")
+    nmos = [("xrn", 0.42, 0.15, True, "out", "vcm", "ps"),
+            ("xfn", 2, 0.15, True, "out", "bf", "pa"),
+            ("xjn", 2, 0.15, True, "bs", "bf", "ps"),
+            ("xsn", 0.42, 0.15, True, "vcm", "sum", "pse")]
+    pmos = [("xrp", 0.84, 0.35, True, "out", "vcm", "ps_n"),
+            ("xfp", 4, 0.35, True, "out", "bf", "pa_n"),
+            ("xjp", 4, 0.35, True, "bs", "bf", "ps_n"),
+            ("xsp", 0.42, 0.35, True, "vcm", "sum", "pse_n")]
+    order = ["ps", "pa", "pse", "pse_n", "pa_n", "bf", "sum", "out", "bs", "vcm", "ps_n"]
+    sides = {"out": -1, "ps": -1, "ps_n": -1, "pa": -1, "pa_n": -1, "pse": -1, "pse_n": -1, "vcm": -1,
+             "bs": -1, "bf": -1, "sum": 1}
+    return two_rows(cell, nmos, pmos, order, sides)
+
+
+def clock_inverters():
+    cell = LAYOUT.create_cell("clock_inverters")
+    nmos = [("xck1n", 0.42, 0.15, False, "vss", "ck1", "pse_n"),
+            ("xck2n", 1, 0.15, False, "vss", "ckc", "ck1")]
+    pmos = [("xck1p", 0.84, 0.15, False, "vdd", "ck1", "pse_n"),
+            ("xck2p", 2, 0.15, False, "vdd", "ckc", "ck1")]
+    return two_rows(cell, nmos, pmos, ["pse_n", "ck1", "ckc"], {"pse_n": -1, "ckc": 1})
 
 
 # Bootstrapped input switch
@@ -445,6 +479,163 @@ def bootstrap_switch():
     return cell, {net: (x, tracks[net]) for net, x in ports.items()}, right, rails
 
 
+
+# MDAC capacitors
+
+def mdac_array():
+    """Cs (a) and Cf (b) in a common-centroid 2 x 4 block, ringed by dummies tied to vss.
+
+    Row 1 has its plate tabs on the right and row 2 on the left; every tab drops in met2 to the
+    bs and bf buses below the array. The top plates (sum) leave on the right, in met4 between rows.
+    """
+    cell = LAYOUT.create_cell("mdac_array")
+    unit, across, up = 4.85, 7.0, 6.45
+    pattern = {(1, 1): "bs", (2, 1): "bf", (3, 1): "bf", (4, 1): "bs",
+               (1, 2): "bf", (2, 2): "bs", (3, 2): "bs", (4, 2): "bf"}
+    buses = {"bs": -2.0, "bf": -1.3}
+
+    # units
+    for column in range(6):
+        for row in range(4):
+            x, y = column * across, row * up
+            net = pattern.get((column, row))
+            if net is None:
+                mim(cell, x, y, unit, unit, tab=None)
+                continue
+            rect(cell, CAPM, x, y, x + unit, y + unit)
+            column_x = mim(cell, x, y, unit, unit, tab="right") if row == 1 else None
+            if row == 2:
+                mim(cell, x, y, unit, unit, tab=None)
+                rect(cell, MET3, x - 0.75, y - 0.2, x, y + unit + 0.2)
+                column_x = x - 0.45
+                vias = int((unit - 0.6) / 0.5 + 1e-6) + 1
+                for n in range(vias):
+                    via2(cell, column_x, y + unit / 2 + (n - (vias - 1) / 2) * 0.5)
+            rect(cell, MET2, column_x - 0.185, buses[net], column_x + 0.185, y + unit - 0.2)
+            via1(cell, column_x, buses[net])
+
+    # dummy ring: plates merged in met3, tops tied down through via3 in the gaps
+    ring = [(c, 0) for c in range(6)] + [(c, 3) for c in range(6)] + [(0, 1), (0, 2), (5, 1), (5, 2)]
+    for column, row in ring:
+        x, y = column * across, row * up
+        if (column + 1, row) in ring and row in (0, 3):
+            rect(cell, MET3, x + unit, y - 0.2, x + across, y + unit + 0.2)
+        if (column, row + 1) in ring and column in (0, 5):
+            rect(cell, MET3, x - 0.2, y + unit, x + unit + 0.2, y + up)
+        if row in (0, 3):
+            gap = x + unit + (across - unit) / 2 if column < 5 else x - (across - unit) / 2
+            rect(cell, MET4, min(gap, x + 1), y + unit / 2 - 0.5, max(gap, x + unit - 1), y + unit / 2 + 0.5)
+            via3(cell, gap, y + unit / 2)
+        else:
+            gap = y - (up - unit) / 2 if row == 1 else y + unit + (up - unit) / 2
+            rect(cell, MET4, x + unit / 2 - 0.5, min(gap, y + 1), x + unit / 2 + 0.5, max(gap, y + unit - 1))
+            via3(cell, x + unit / 2, gap)
+
+    # top plates joined in met4, leaving on the right between the rows
+    middle = up + unit + (up - unit) / 2
+    for column in range(1, 5):
+        x = column * across
+        rect(cell, MET4, x + unit / 2 - 0.5, up + 1, x + unit / 2 + 0.5, 2 * up + unit - 1)
+    rect(cell, MET4, across + unit / 2 - 0.5, middle - 0.5, 6 * across, middle + 0.5)
+    for row in (1, 2):
+        rect(cell, MET4, across + 1, row * up + unit / 2 - 0.5, 4 * across + unit - 1, row * up + unit / 2 + 0.5)
+
+    # bottom-plate buses
+    left, right = -0.5, 5 * across + unit
+    for net, y in buses.items():
+        wire(cell, MET1, [(left, y), (right, y)], 0.4)
+    return cell, {"sum": (6 * across, middle), "bs": (left, buses["bs"]), "bf": (right, buses["bf"]),
+                  "vss": (0.0, 0.0)}
+
+
+
+# Ring amplifier
+
+def ringamp():
+    """Ring amplifier with C_AZ on its left; every size comes from the table below."""
+    sizes = {"m1n": (4, 0.15), "m1p": (8, 0.15), "sazn": (0.42, 0.15), "sazp": (0.42, 0.35),
+             "m2p": (1, 0.15), "m2n": (0.5, 0.15), "mbp": (0.42, 0.35), "mbn": (0.42, 1.5),
+             "svcp": (0.42, 0.15), "svcn": (0.42, 0.15), "m3p": (4, 0.15), "m3n": (2, 0.15)}
+    lvt = {"sazn", "sazp", "mbp"}
+    finger, unit, units = 4.0, 4.85, 4
+    nmos = [("m1n", "vss", "v1", "g"), ("sazn", "g", "v1", "az"), ("m2n", "vss", "vcn", "v1"),
+            ("mbn", "x", "vcn", "vdd_n"), ("svcn", "vss", "vcn", "en_n"), ("m3n", "vss", "out", "vcn")]
+    pmos = [("m1p", "vdd", "v1", "g"), ("sazp", "g", "v1", "az_n"), ("m2p", "vdd", "vcp", "v1"),
+            ("svcp", "vdd", "vcp", "en"), ("m3p", "vdd", "out", "vcp")]
+    bias = ("mbp", "vcp", "x", "vss_p")
+    order = ["vcn", "x", "az", "en", "en_n", "vss_p", "g", "out", "v1", "vdd_n", "az_n", "vcp"]
+    cell = LAYOUT.create_cell("ringamp")
+
+    # split wide devices into equal fingers, and keep 0.9 um around low-threshold ones
+    def row(devices):
+        placed = []
+        for name, left, right, gate in devices:
+            w, l = sizes[name]
+            count = max(1, -int(-w // finger))
+            for n in range(count):
+                placed.append([name, w / count, l, name in lvt, left, right, gate, 0.6])
+        for one, other in zip(placed, placed[1:]):
+            if one[3] or other[3]:
+                one[7] = 0.9
+        return [tuple(one) for one in placed]
+
+    nrow, prow = row(nmos), row(pmos)
+    ntall, ptall = max(one[1] for one in nrow), max(one[1] for one in prow + row([bias]))
+    bottom = 0.505
+    found, right = half_row(cell, "n", bottom, 0.0, nrow, 1)
+    npins = [pin for pins in found.values() for pin in pins]
+    first = bottom + ntall + 0.335 + 0.145 + 0.35
+    tracks = {net: first + n * PITCH for n, net in enumerate(order)}
+    top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + ptall
+    found, middle = half_row(cell, "p", top, 0.2, prow, 1)
+    ppins = [pin for pins in found.values() for pin in pins]
+    rails = {"vdd": pframe(cell, -0.6, middle - 0.1, top, ptall)}
+    ppins.append((middle - 0.3, rails["vdd"], "vdd_n"))
+
+    # bias PMOS in its own well on vcp
+    found, edge = half_row(cell, "p", top, middle + 2.1, row([bias]), 1)
+    ppins += found["mbp"]
+    right = max(right, edge) + 0.6
+    well = pframe(cell, middle + 1.9, right, top, ptall)
+    ppins.append((right - 0.3, well, "vcp"))
+    rails["vss"] = nframe(cell, -0.6, right, bottom, ntall)
+    npins.append((right - 0.3, rails["vss"], "vss_p"))
+
+    # C_AZ: plates merged on sum, tops joined on g
+    pitch = unit + 1.0
+    x0, y0 = -2.7 - 2 * unit - 1.0, first - 1.0
+    for n in range(units):
+        mim(cell, x0 + (n % 2) * pitch, y0 + (n // 2) * pitch, unit, unit, tab=None)
+    span = unit + pitch
+    rect(cell, MET3, x0 - 1.4, y0 - 0.2, x0 + span + 0.2, y0 + span + 0.2)
+    rect(cell, MET4, x0 + 0.2, y0 + unit / 2 - 0.5, x0 + span - 0.2, y0 + unit / 2 + 0.5)
+    rect(cell, MET4, x0 + 0.2, y0 + pitch + unit / 2 - 0.5, x0 + span - 0.2, y0 + pitch + unit / 2 + 0.5)
+    rect(cell, MET4, x0 + unit / 2 - 0.5, y0 + 0.2, x0 + unit / 2 + 0.5, y0 + span - 0.2)
+    rect(cell, MET4, x0 + pitch + unit / 2 - 0.5, y0 + 0.2, x0 + pitch + unit / 2 + 0.5, y0 + span - 0.2)
+    island = x0 + span + 1.7
+    rect(cell, MET4, x0 + span - 1.0, tracks["g"] - 0.5, island + 0.25, tracks["g"] + 0.5)
+    via3(cell, island, tracks["g"])
+    via2(cell, island, tracks["g"])
+    sum_at = (x0 - 0.8, y0 + span / 2)
+    for dy in (-0.5, 0.0, 0.5):
+        via3(cell, sum_at[0], sum_at[1] + dy)
+    via2(cell, sum_at[0], y0 + 0.5)
+
+    # wiring and ports
+    ports = {net: right - 0.3 for net in ("out", "az", "az_n", "en", "en_n")}
+    spans = connect(cell, npins + ppins, tracks, rails, list(ports.items()) + [("g", island)])
+    for net, x in ports.items():
+        label(cell, MET2, net, x, tracks[net])
+    for net in ("g", "v1", "vcp", "vcn", "x"):
+        label(cell, MET2, net, min(spans[net]), tracks[net])
+    label(cell, MET3, "sum", *sum_at)
+    label(cell, MET1, "vss", 0, rails["vss"])
+    label(cell, MET1, "vdd", 0, rails["vdd"])
+    ends = {net: (x, tracks[net]) for net, x in ports.items()}
+    ends.update({"sum": sum_at, "sum_m2": (sum_at[0], y0 + 0.5)})
+    return cell, ends, right, rails
+
+
 def main():
     comparator, ports, half, rails = strongarm()
     dac, ports, right, rails = dac_switch()
@@ -453,6 +644,10 @@ def main():
     top.insert(db.CellInstArray(dac.cell_index(), db.Trans(0, 30000)))
     boot = bootstrap_switch()[0]
     top.insert(db.CellInstArray(boot.cell_index(), db.Trans(40000, 0)))
+    array = mdac_array()[0]
+    top.insert(db.CellInstArray(array.cell_index(), db.Trans(0, 60000)))
+    for n, block in enumerate((ringamp()[0], switches()[0], clock_inverters()[0])):
+        top.insert(db.CellInstArray(block.cell_index(), db.Trans(100000, 40000 * n)))
     os.makedirs("build/layout", exist_ok=True)
     LAYOUT.write("build/layout/stage1.gds")
     print("wrote build/layout/stage1.gds")
