@@ -544,8 +544,10 @@ def mdac_array():
     left, right = -0.5, 5 * across + unit
     for net, y in buses.items():
         wire(cell, MET1, [(left, y), (right, y)], 0.4)
+    ring_tie = (unit + (across - unit) / 2, 0.5)
+    via2(cell, *ring_tie)
     return cell, {"sum": (6 * across, middle), "bs": (left, buses["bs"]), "bf": (right, buses["bf"]),
-                  "vss": (0.0, 0.0)}
+                  "vss": ring_tie}
 
 
 
@@ -619,7 +621,6 @@ def ringamp():
     sum_at = (x0 - 0.8, y0 + span / 2)
     for dy in (-0.5, 0.0, 0.5):
         via3(cell, sum_at[0], sum_at[1] + dy)
-    via2(cell, sum_at[0], y0 + 0.5)
 
     # wiring and ports
     ports = {net: right - 0.3 for net in ("out", "az", "az_n", "en", "en_n")}
@@ -632,22 +633,136 @@ def ringamp():
     label(cell, MET1, "vss", 0, rails["vss"])
     label(cell, MET1, "vdd", 0, rails["vdd"])
     ends = {net: (x, tracks[net]) for net, x in ports.items()}
-    ends.update({"sum": sum_at, "sum_m2": (sum_at[0], y0 + 0.5)})
+    ends.update({"sum": sum_at, "plate": (sum_at[0], y0 - 0.2), "g": (island, tracks["g"]),
+                 "vdd": (middle - 0.4, rails["vdd"])})
     return cell, ends, right, rails
 
 
+# Stage assembly
+
+BUS = ["vin", "th_hi", "th_lo", "bs", "bf", "out", "vcm", "vrefp", "vrefn", "hi", "lo", "ckc",
+       "pa", "pa_n", "pse", "pse_n", "ps", "ps_n"]
+PORTS = ["vin", "out", "vrefp", "vcm", "vrefn", "th_hi", "th_lo", "ps", "ps_n", "pse", "pse_n", "pa", "pa_n",
+         "hi", "lo"]
+
+
+class Placed:
+    """A block placed in the top cell, optionally mirrored about its own y axis."""
+
+    def __init__(self, top, made, x, y, mirror=False):
+        self.cell, self.ports, *more = made
+        self.rails = more[-1] if more else {}
+        self.x, self.y, self.mirror = x, y, mirror
+        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
+        top.insert(db.CellInstArray(self.cell.cell_index(), trans))
+
+    def at(self, x, y=None):
+        if y is None:
+            x, y = self.ports[x]
+        return (self.x - x if self.mirror else self.x + x), self.y + y
+
+
+def drop(top, start, riser, bottom, net, spans):
+    """Port track end to a met3 riser at x = riser, then down to its bus line."""
+    x, y = start
+    wire(top, MET2, [(x, y), (riser, y)], TRACK)
+    via2(top, riser, y)
+    wire(top, MET3, [(riser, y), (riser, bottom)], 0.3)
+    via2(top, riser, bottom)
+    spans.setdefault(net, []).append(riser)
+
+
 def main():
-    comparator, ports, half, rails = strongarm()
-    dac, ports, right, rails = dac_switch()
     top = LAYOUT.create_cell("stage1")
-    top.insert(db.CellInstArray(comparator.cell_index(), db.Trans(0, 0)))
-    top.insert(db.CellInstArray(dac.cell_index(), db.Trans(0, 30000)))
-    boot = bootstrap_switch()[0]
-    top.insert(db.CellInstArray(boot.cell_index(), db.Trans(40000, 0)))
-    array = mdac_array()[0]
-    top.insert(db.CellInstArray(array.cell_index(), db.Trans(0, 60000)))
-    for n, block in enumerate((ringamp()[0], switches()[0], clock_inverters()[0])):
-        top.insert(db.CellInstArray(block.cell_index(), db.Trans(100000, 40000 * n)))
+    upper = 24.0
+    bus = {net: -3.0 - 0.7 * n for n, net in enumerate(BUS)}
+    spans = {}
+
+    # lower tier: DAC, comparators with their clock, MDAC switches
+    dac = Placed(top, dac_switch(), 1.0, 0.0)
+    comparator = strongarm()
+    high = Placed(top, comparator, 43.0, 0.0, mirror=True)
+    clock = Placed(top, clock_inverters(), 57.0, 0.0)
+    low = Placed(top, comparator, 74.5, 0.0)
+    switch = Placed(top, switches(), 95.6, 0.0, mirror=True)
+
+    # upper tier: bootstrap, capacitor array, ring amplifier
+    boot = Placed(top, bootstrap_switch(), 3.0, upper)
+    array = Placed(top, mdac_array(), 42.0, upper + 3.0)
+    amp = Placed(top, ringamp(), 100.7, upper)
+
+    # risers to the bus below the lower tier
+    for block, port, net, riser in (
+            (dac, "hi", "hi", -0.5), (dac, "lo", "lo", -1.35), (dac, "pa", "pa", -2.2),
+            (dac, "bot", "bs", 28.4), (dac, "vrefp", "vrefp", 29.25), (dac, "vcm", "vcm", 30.1),
+            (dac, "vrefn", "vrefn", 30.95), (high, "inn", "th_hi", 31.8),
+            (high, "inp", "vin", 53.8), (high, "outp", "hi", 54.65), (high, "clk", "ckc", 55.5),
+            (clock, "pse_n", "pse_n", 56.35), (clock, "ckc", "ckc", 61.6), (low, "clk", "ckc", 61.6),
+            (low, "inp", "th_lo", 62.45), (low, "outp", "lo", 63.3), (low, "inn", "vin", 85.3),
+            (switch, "out", "out", 97.3), (switch, "ps", "ps", 98.15), (switch, "ps_n", "ps_n", 99.0),
+            (switch, "pa", "pa", 99.85), (switch, "pa_n", "pa_n", 100.7), (switch, "pse", "pse", 101.55),
+            (switch, "pse_n", "pse_n", 102.4), (switch, "vcm", "vcm", 103.25), (switch, "bs", "bs", 104.1),
+            (switch, "bf", "bf", 104.95),
+            (boot, "vin", "vin", -3.2), (boot, "clk", "ps", -4.05), (boot, "clk_n", "ps_n", -4.9),
+            (boot, "vout", "bs", 40.3),
+            (amp, "out", "out", 119.0), (amp, "az", "pse", 119.85), (amp, "az_n", "pse_n", 120.7),
+            (amp, "en", "pa", 121.55), (amp, "en_n", "pa_n", 122.4)):
+        drop(top, block.at(port), riser, bus[net], net, spans)
+    for net, xs in spans.items():
+        wire(top, MET2, [(min(xs) - 0.3, bus[net]), (max(xs) + 0.3, bus[net])], TRACK)
+
+    # array plates: bs joins the bootstrap riser, bf drops to its bus line
+    for port, riser in (("bs", 40.3), ("bf", 83.5)):
+        x, y = array.at(port)
+        wire(top, MET1, [(x, y), (riser + 0.6, y)], 0.4)
+        via1(top, riser + 0.6, y)
+        wire(top, MET2, [(riser + 0.6, y), (riser, y)], TRACK)
+        via2(top, riser, y)
+    wire(top, MET3, [(83.5, array.at("bf")[1]), (83.5, bus["bf"])], 0.3)
+    via2(top, 83.5, bus["bf"])
+    wire(top, MET2, [(83.5, bus["bf"]), (min(spans["bf"]), bus["bf"])], TRACK)
+
+    # summing node: array tops to the C_AZ plate in met4, plate down to the switches in met3
+    x, y = array.at("sum")
+    plate_x, plate_y = amp.at("sum")
+    wire(top, MET4, [(x, y), (plate_x, y), (plate_x, plate_y)], 1.0)
+    riser_x, riser_top = amp.at("plate")
+    start = switch.at("sum")
+    wire(top, MET3, [(riser_x, riser_top), (riser_x, start[1])], 0.5)
+    via2(top, riser_x, start[1])
+    wire(top, MET2, [start, (riser_x, start[1])], TRACK)
+
+    # supplies: vss straps under each tier joined on the left, one vdd line between the tiers
+    for y, x2 in ((0.0, 106.0), (upper, amp.at(0.0, 0.0)[0])):
+        wire(top, MET1, [(-6.0, y), (x2, y)], 0.41)
+        stack(top, -6.0, y, 1, 3)
+    wire(top, MET3, [(-6.0, 0.0), (-6.0, upper)], 0.5)
+    x, y = array.at("vss")
+    wire(top, MET2, [(x, y), (x, upper)], TRACK)
+    via1(top, x, upper)
+    supply = 20.0
+    wire(top, MET2, [(-6.0, supply), (amp.at("vdd")[0] + 0.3, supply)], 0.5)
+    wire(top, MET1, [boot.at(-0.6, boot.rails["vdd"]), boot.at(-1.85, boot.rails["vdd"])], 0.41)
+    for block, local in ((dac, -0.3), (high, 0.0), (clock, 2.0), (low, 0.0), (switch, 4.0), (boot, -1.45)):
+        x, y = block.at(local, block.rails["vdd"])
+        stack(top, x, y, 1, 3)
+        wire(top, MET3, [(x, y), (x, supply)], 0.3)
+        via2(top, x, supply)
+    x, y = amp.at("vdd")
+    stack(top, x, y, 1, 3)
+    wire(top, MET3, [(x, y), (x, supply)], 0.3)
+    via2(top, x, supply)
+
+    # port and net labels
+    for net in PORTS:
+        label(top, MET2, net, min(spans[net]), bus[net])
+    label(top, MET2, "vdd", -5.0, supply)
+    label(top, MET1, "vss", -5.0, 0.0)
+    label(top, MET3, "sum", riser_x, (riser_top + start[1]) / 2)
+    label(top, MET3, "g", *amp.at("g"))
+    for net in ("bs", "bf"):
+        label(top, MET2, net, min(spans[net]), bus[net])
+
     os.makedirs("build/layout", exist_ok=True)
     LAYOUT.write("build/layout/stage1.gds")
     print("wrote build/layout/stage1.gds")
