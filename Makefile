@@ -4,9 +4,10 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl staircase test test-logic test-scripts signoff plots
+.PHONY: all rtl layout layout-plot staircase test test-logic test-scripts signoff plots
 
 all: rtl
 
@@ -19,6 +20,15 @@ build/rtl/correction_cosim.vvp: rtl/correction_cosim.sv rtl/correction.sv
 build/tests/correction_tb.vvp: tests/correction_tb.sv rtl/correction.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# stage 1 layout and its picture for the design note
+layout: build/layout/stage1.gds
+
+build/layout/stage1.gds: layout/stage1.py
+	$(PYTHON) layout/stage1.py
+
+layout-plot: layout
+	$(KLAYOUT) -zz -r scripts/layout_plot.py
 
 # converter staircase at the typical corner
 staircase: rtl
@@ -33,7 +43,7 @@ test-logic: build/tests/correction_tb.vvp
 test-scripts:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -651,7 +651,7 @@ class Placed:
 
     def __init__(self, top, made, x, y, mirror=False):
         self.cell, self.ports, *more = made
-        self.rails = more[-1] if more else {}
+        self.right, self.rails = more if more else (0.0, {})
         self.x, self.y, self.mirror = x, y, mirror
         trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
         top.insert(db.CellInstArray(self.cell.cell_index(), trans))
@@ -705,8 +705,8 @@ def main():
             (switch, "bf", "bf", 104.95),
             (boot, "vin", "vin", -3.2), (boot, "clk", "ps", -4.05), (boot, "clk_n", "ps_n", -4.9),
             (boot, "vout", "bs", 40.3),
-            (amp, "out", "out", 119.0), (amp, "az", "pse", 119.85), (amp, "az_n", "pse_n", 120.7),
-            (amp, "en", "pa", 121.55), (amp, "en_n", "pa_n", 122.4)):
+            *((amp, port, net, amp.at(amp.right, 0.0)[0] + 1.4 + 0.85 * n) for n, (port, net) in enumerate(
+                (("out", "out"), ("az", "pse"), ("az_n", "pse_n"), ("en", "pa"), ("en_n", "pa_n"))))):
         drop(top, block.at(port), riser, bus[net], net, spans)
     for net, xs in spans.items():
         wire(top, MET2, [(min(xs) - 0.3, bus[net]), (max(xs) + 0.3, bus[net])], TRACK)

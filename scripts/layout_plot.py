@@ -20,6 +20,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.active_cellview().cell_name = cell
 view.max_hier()
+view.zoom_fit()
 
 # hide implants, markers and labels, which only hide the devices
 hidden = {(93, 44), (94, 20), (95, 20), (86, 20), (125, 44), (66, 13), (235, 4)}
@@ -31,10 +32,9 @@ while not layers.at_end():
         view.set_layer_properties(layers, props)
     layers.next()
 
-# fit and save
-view.zoom_fit()
-box = view.box()
+# fit and save at the cell's own aspect ratio
+box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
 height = max(1, int(width * box.height() / box.width()))
 os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-view.save_image(png, width, height)
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 print(f"wrote {png} ({width} x {height})")
