@@ -93,12 +93,11 @@ def stack(cell, x, y, low, high):
 # Devices
 
 def mos(cell, x, y, w, l, kind, lvt=False, gate_side=-1):
-    """One-finger MOSFET with its gate vertical at x.
+    """One-finger MOSFET, gate vertical at x, diffusion from y up (NMOS) or down (PMOS) by w.
 
-    An NMOS has its diffusion from y up to y + w and its gate contact above; a PMOS from y down to
-    y - w and its gate contact below. The gate is brought in li to a column 0.5 um beside the
-    terminal on gate_side. Returns the columns of both terminals and of the gate, and the rows where
-    their met1 ends.
+    The gate contact sits beyond the far end of the diffusion and is brought in li to its own met1
+    column, 0.5 um outside the terminal on gate_side, so that all three pins leave in met1 side by
+    side. Returns the (x, y) of terminals a (left), b (right) and g.
     """
     sign = 1 if kind == "n" else -1
     edge = y + sign * w
@@ -108,7 +107,7 @@ def mos(cell, x, y, w, l, kind, lvt=False, gate_side=-1):
     if lvt:
         rect(cell, LVTN, x - l / 2 - 0.47, y - sign * 0.18, x + l / 2 + 0.47, edge + sign * 0.18)
 
-    # source and drain contacts
+    # contact source and drain
     count = max(1, int((w - 0.25) / 0.34 + 1e-6) + 1)
     span = (count - 1) * 0.34 + 0.17
     strip = max(span + 0.16, 0.42)
@@ -122,7 +121,7 @@ def mos(cell, x, y, w, l, kind, lvt=False, gate_side=-1):
         reach = (vias - 1) * 0.18 + 0.145
         rect(cell, MET1, column - 0.13, centre - reach, column + 0.13, centre + reach)
 
-    # gate and its contact
+    # draw the gate and its contact
     pad = edge + sign * 0.335
     rect(cell, POLY, x - l / 2, y - sign * 0.13, x + l / 2, pad + sign * 0.135)
     rect(cell, POLY, x - 0.165, pad - 0.135, x + 0.165, pad + 0.135)
@@ -132,8 +131,7 @@ def mos(cell, x, y, w, l, kind, lvt=False, gate_side=-1):
     rect(cell, LI, min(column, x) - 0.165, pad - 0.085, max(column, x) + 0.165, pad + 0.085)
     mcon(cell, column, pad)
     rect(cell, MET1, column - 0.13, pad - 0.145, column + 0.13, pad + 0.145)
-    return {"a": (left, centre), "b": (right, centre), "g": (column, pad), "edge": edge,
-            "left": x - l / 2 - 0.29, "right": x + l / 2 + 0.29}
+    return {"a": (left, centre), "b": (right, centre), "g": (column, pad)}
 
 
 def tap(cell, x1, y1, x2, y2, kind):
@@ -284,7 +282,7 @@ def strongarm():
     order = ["clk_tail", "tail", "clk_slow", "inp", "inn", "latch_p", "latch_n", "drain_p", "drain_n",
              "outp", "outn", "clk"]
 
-    # NMOS row, the tail at the centre
+    # place the NMOS row around the tail
     tail = mos(cell, 0, bottom, 4, 0.15, "n", gate_side=-1)
     npins = [(*tail["a"], "vss"), (*tail["b"], "tail"), (*tail["g"], "clk_tail")]
     for devices, side in ((left_n, -1), (right_n, 1)):
@@ -292,7 +290,7 @@ def strongarm():
         npins += [pin for pins in found.values() for pin in pins]
     half = edge
 
-    # channel and PMOS row
+    # place the channel and PMOS row
     first = bottom + 4 + 0.335 + 0.145 + 0.35
     tracks = {net: first + n * PITCH for n, net in enumerate(order)}
     top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + 1.0
@@ -304,10 +302,10 @@ def strongarm():
 
     rails = frame(cell, -half, half, bottom, 4.0, top, 1.0)
 
-    # kickback delay resistor under the vss rail
+    # put the kickback delay resistor under the vss rail
     clock_end, slow_end = res_high_po(cell, -3.0, -1.3, 6.0)
 
-    # wiring
+    # wire the resistor ends up to their tracks in met3
     reach = []
     for (x, y), nets in ((clock_end, ("clk_tail", "clk")), (slow_end, ("clk_slow",))):
         riser = x + 0.4 if x < 0 else x - 0.4
@@ -321,13 +319,12 @@ def strongarm():
     ports = {"inp": -half + 0.5, "inn": half - 0.5, "outp": -half + 0.5, "outn": half - 0.5, "clk": -half + 0.5}
     connect(cell, npins + ppins, tracks, rails, reach + list(ports.items()))
 
-    # port labels
+    # label the ports
     for net, x in ports.items():
         label(cell, MET2, net, x, tracks[net])
     label(cell, MET1, "vss", 0, rails["vss"])
     label(cell, MET1, "vdd", 0, rails["vdd"])
     return cell, {net: (x, tracks[net]) for net, x in ports.items()}, half, rails
-
 
 
 # DAC reference selection
@@ -370,7 +367,9 @@ def dac_switch():
 def two_rows(cell, nmos, pmos, order, ports, shift=0.0):
     """An NMOS row, a channel with one met2 track per net in order (from the bottom), and a PMOS row.
 
-    ports gives each port's side (-1 left, 1 right), where its track ends and is labelled.
+    Every pin runs straight across the channel in met1 to its track. The order is chosen for each
+    block so that an NMOS pin always stops below a PMOS pin of another net in the same column, and
+    it must be checked again after a device moves. ports gives each port's side (-1 left, 1 right).
     """
     bottom, ntall, ptall = 0.505, max(one[1] for one in nmos), max(one[1] for one in pmos)
     found, right = half_row(cell, "n", bottom, 0.0, nmos, 1)
@@ -446,16 +445,18 @@ def bootstrap_switch():
     found, middle = half_row(cell, "p", top, 0.0, pmos, 1)
     ppins = [pin for pins in found.values() for pin in pins]
     rails = {"vss": nframe(cell, -0.6, right, bottom, 5.0), "vdd": pframe(cell, -0.6, middle - 0.1, top, 1.0)}
+
+    # NMOS pins on vdd share a track (vdd_n), which is tied to the well rail beside the last PMOS
     ppins.append((middle - 0.3, rails["vdd"], "vdd_n"))
 
-    # top-plate switch in its own well on the top plate
+    # put the top-plate switch in its own well
     found, edge = half_row(cell, "p", top, middle + 2.1, [("top", 4, 0.15, False, "top", "gate", "top_gate")], 1)
     ppins += found["top"]
     right = max(edge, right)
     well = pframe(cell, middle + 1.9, right, top, 4.0)
     ppins.append((right - 0.3, well, "top"))
 
-    # boost and pump capacitors above, each with a met3 riser from its plate and one from its top
+    # stack the capacitors above, each with met3 risers from its plate and its top
     base = well + 2.5
     risers = []
     for x, size, plate, cover in ((0.0, 10.0, "bottom", "top"), (12.0, 3.5, "clk", "pump_a"), (17.5, 3.5, "clk_n", "pump_b")):
@@ -469,7 +470,7 @@ def bootstrap_switch():
         via2(cell, island, tracks[cover])
         risers += [(plate, x + 0.75), (cover, island)]
 
-    # wiring and ports
+    # wire the channel and label the ports
     ports = {"vin": -0.3, "vout": right - 0.3, "clk": -0.3, "clk_n": -0.3}
     connect(cell, npins + ppins, tracks, rails, risers + list(ports.items()))
     for net, x in ports.items():
@@ -479,14 +480,13 @@ def bootstrap_switch():
     return cell, {net: (x, tracks[net]) for net, x in ports.items()}, right, rails
 
 
-
 # MDAC capacitors
 
 def mdac_array():
-    """Cs (a) and Cf (b) in a common-centroid 2 x 4 block, ringed by dummies tied to vss.
+    """Cs (plates on bs) and Cf (plates on bf) in a common-centroid 2 x 4 block, ringed by dummies.
 
-    Row 1 has its plate tabs on the right and row 2 on the left; every tab drops in met2 to the
-    bs and bf buses below the array. The top plates (sum) leave on the right, in met4 between rows.
+    Row 1 has its plate tabs on the right and row 2 on the left, so that every tab drops in met2
+    past the other row to the buses below. The top plates (sum) leave on the right in met4.
     """
     cell = LAYOUT.create_cell("mdac_array")
     unit, across, up = 4.85, 7.0, 6.45
@@ -494,7 +494,7 @@ def mdac_array():
                (1, 2): "bf", (2, 2): "bs", (3, 2): "bs", (4, 2): "bf"}
     buses = {"bs": -2.0, "bf": -1.3}
 
-    # units
+    # draw the units
     for column in range(6):
         for row in range(4):
             x, y = column * across, row * up
@@ -502,7 +502,6 @@ def mdac_array():
             if net is None:
                 mim(cell, x, y, unit, unit, tab=None)
                 continue
-            rect(cell, CAPM, x, y, x + unit, y + unit)
             column_x = mim(cell, x, y, unit, unit, tab="right") if row == 1 else None
             if row == 2:
                 mim(cell, x, y, unit, unit, tab=None)
@@ -514,7 +513,7 @@ def mdac_array():
             rect(cell, MET2, column_x - 0.185, buses[net], column_x + 0.185, y + unit - 0.2)
             via1(cell, column_x, buses[net])
 
-    # dummy ring: plates merged in met3, tops tied down through via3 in the gaps
+    # merge the dummy plates in met3 and tie their tops down to them in the gaps
     ring = [(c, 0) for c in range(6)] + [(c, 3) for c in range(6)] + [(0, 1), (0, 2), (5, 1), (5, 2)]
     for column, row in ring:
         x, y = column * across, row * up
@@ -531,7 +530,7 @@ def mdac_array():
             rect(cell, MET4, x + unit / 2 - 0.5, min(gap, y + 1), x + unit / 2 + 0.5, max(gap, y + unit - 1))
             via3(cell, x + unit / 2, gap)
 
-    # top plates joined in met4, leaving on the right between the rows
+    # join the top plates in met4
     middle = up + unit + (up - unit) / 2
     for column in range(1, 5):
         x = column * across
@@ -540,7 +539,7 @@ def mdac_array():
     for row in (1, 2):
         rect(cell, MET4, across + 1, row * up + unit / 2 - 0.5, 4 * across + unit - 1, row * up + unit / 2 + 0.5)
 
-    # bottom-plate buses
+    # run the plate buses and tie the dummies to vss
     left, right = -0.5, 5 * across + unit
     for net, y in buses.items():
         wire(cell, MET1, [(left, y), (right, y)], 0.4)
@@ -548,7 +547,6 @@ def mdac_array():
     via2(cell, *ring_tie)
     return cell, {"sum": (6 * across, middle), "bs": (left, buses["bs"]), "bf": (right, buses["bf"]),
                   "vss": ring_tie}
-
 
 
 # Ring amplifier
@@ -568,7 +566,7 @@ def ringamp():
     order = ["vcn", "x", "az", "en", "en_n", "vss_p", "g", "out", "v1", "vdd_n", "az_n", "vcp"]
     cell = LAYOUT.create_cell("ringamp")
 
-    # split wide devices into equal fingers, and keep 0.9 um around low-threshold ones
+    # split wide devices into equal fingers and keep 0.9 um around low-threshold ones
     def row(devices):
         placed = []
         for name, left, right, gate in devices:
@@ -592,9 +590,11 @@ def ringamp():
     found, middle = half_row(cell, "p", top, 0.2, prow, 1)
     ppins = [pin for pins in found.values() for pin in pins]
     rails = {"vdd": pframe(cell, -0.6, middle - 0.1, top, ptall)}
+
+    # tie gates on the far supply through tracks of their own (vdd_n, vss_p)
     ppins.append((middle - 0.3, rails["vdd"], "vdd_n"))
 
-    # bias PMOS in its own well on vcp
+    # put the bias PMOS in its own well on vcp
     found, edge = half_row(cell, "p", top, middle + 2.1, row([bias]), 1)
     ppins += found["mbp"]
     right = max(right, edge) + 0.6
@@ -603,7 +603,7 @@ def ringamp():
     rails["vss"] = nframe(cell, -0.6, right, bottom, ntall)
     npins.append((right - 0.3, rails["vss"], "vss_p"))
 
-    # C_AZ: plates merged on sum, tops joined on g
+    # draw C_AZ, plates merged on sum and tops joined on g
     pitch = unit + 1.0
     x0, y0 = -2.7 - 2 * unit - 1.0, first - 1.0
     for n in range(units):
@@ -622,7 +622,7 @@ def ringamp():
     for dy in (-0.5, 0.0, 0.5):
         via3(cell, sum_at[0], sum_at[1] + dy)
 
-    # wiring and ports
+    # wire the channel and label the ports
     ports = {net: right - 0.3 for net in ("out", "az", "az_n", "en", "en_n")}
     spans = connect(cell, npins + ppins, tracks, rails, list(ports.items()) + [("g", island)])
     for net, x in ports.items():
@@ -678,7 +678,7 @@ def main():
     bus = {net: -3.0 - 0.7 * n for n, net in enumerate(BUS)}
     spans = {}
 
-    # lower tier: DAC, comparators with their clock, MDAC switches
+    # place the lower tier: DAC, comparators and their clock, MDAC switches
     dac = Placed(top, dac_switch(), 1.0, 0.0)
     comparator = strongarm()
     high = Placed(top, comparator, 43.0, 0.0, mirror=True)
@@ -686,12 +686,13 @@ def main():
     low = Placed(top, comparator, 74.5, 0.0)
     switch = Placed(top, switches(), 95.6, 0.0, mirror=True)
 
-    # upper tier: bootstrap, capacitor array, ring amplifier
+    # place the upper tier: bootstrap, capacitor array, ring amplifier
     boot = Placed(top, bootstrap_switch(), 3.0, upper)
     array = Placed(top, mdac_array(), 42.0, upper + 3.0)
     amp = Placed(top, ringamp(), 100.7, upper)
+    print("placed", ", ".join(cell.name for cell in LAYOUT.each_cell() if cell.name != "stage1"))
 
-    # risers to the bus below the lower tier
+    # drop the ports to the bus below the lower tier
     for block, port, net, riser in (
             (dac, "hi", "hi", -0.5), (dac, "lo", "lo", -1.35), (dac, "pa", "pa", -2.2),
             (dac, "bot", "bs", 28.4), (dac, "vrefp", "vrefp", 29.25), (dac, "vcm", "vcm", 30.1),
@@ -711,7 +712,7 @@ def main():
     for net, xs in spans.items():
         wire(top, MET2, [(min(xs) - 0.3, bus[net]), (max(xs) + 0.3, bus[net])], TRACK)
 
-    # array plates: bs joins the bootstrap riser, bf drops to its bus line
+    # join the array's plate buses to bs and bf
     for port, riser in (("bs", 40.3), ("bf", 83.5)):
         x, y = array.at(port)
         wire(top, MET1, [(x, y), (riser + 0.6, y)], 0.4)
@@ -722,7 +723,7 @@ def main():
     via2(top, 83.5, bus["bf"])
     wire(top, MET2, [(83.5, bus["bf"]), (min(spans["bf"]), bus["bf"])], TRACK)
 
-    # summing node: array tops to the C_AZ plate in met4, plate down to the switches in met3
+    # run sum from the array to the C_AZ plate in met4, then down to the switches in met3
     x, y = array.at("sum")
     plate_x, plate_y = amp.at("sum")
     wire(top, MET4, [(x, y), (plate_x, y), (plate_x, plate_y)], 1.0)
@@ -732,7 +733,7 @@ def main():
     via2(top, riser_x, start[1])
     wire(top, MET2, [start, (riser_x, start[1])], TRACK)
 
-    # supplies: vss straps under each tier joined on the left, one vdd line between the tiers
+    # strap vss under each tier and join the straps on the left
     for y, x2 in ((0.0, 106.0), (upper, amp.at(0.0, 0.0)[0])):
         wire(top, MET1, [(-6.0, y), (x2, y)], 0.41)
         stack(top, -6.0, y, 1, 3)
@@ -740,6 +741,8 @@ def main():
     x, y = array.at("vss")
     wire(top, MET2, [(x, y), (x, upper)], TRACK)
     via1(top, x, upper)
+
+    # run one vdd line between the tiers
     supply = 20.0
     wire(top, MET2, [(-6.0, supply), (amp.at("vdd")[0] + 0.3, supply)], 0.5)
     wire(top, MET1, [boot.at(-0.6, boot.rails["vdd"]), boot.at(-1.85, boot.rails["vdd"])], 0.41)
@@ -753,7 +756,7 @@ def main():
     wire(top, MET3, [(x, y), (x, supply)], 0.3)
     via2(top, x, supply)
 
-    # port and net labels
+    # label the ports, and sum and g for probing
     for net in PORTS:
         label(top, MET2, net, min(spans[net]), bus[net])
     label(top, MET2, "vdd", -5.0, supply)
@@ -762,6 +765,7 @@ def main():
     label(top, MET3, "g", *amp.at("g"))
     for net in ("bs", "bf"):
         label(top, MET2, net, min(spans[net]), bus[net])
+    print("wired", len(spans), "bus lines")
 
     os.makedirs("build/layout", exist_ok=True)
     LAYOUT.write("build/layout/stage1.gds")

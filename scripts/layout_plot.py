@@ -1,6 +1,4 @@
 # Stage 1 layout plot
-#
-# Run with: klayout -zz -r scripts/layout_plot.py [-rd gds=...] [-rd cell=...] [-rd png=...]
 
 import os
 
@@ -12,6 +10,7 @@ png = globals().get("png", "doc/plots/stage1_layout.png")
 width = int(globals().get("width", "1400"))
 
 # open the layout with the kit's colours
+print(f"reading {gds}, cell {cell}")
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
