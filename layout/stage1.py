@@ -205,8 +205,8 @@ def mim(cell, x, y, w, l, tab="right"):
 def half_row(cell, kind, y, start, devices, side, spacing=0.6):
     """Place devices outward from start, to the right (side 1) or mirrored to the left (side -1).
 
-    Each device is (name, w, l, lvt, inner net, outer net, gate net); its gate column is outward.
-    Returns {name: pins}, with each pin as (x, y where its met1 ends, net).
+    Each device is (name, w, l, lvt, inner net, outer net, gate net[, gap after it]); its gate
+    column is outward. Returns {name: [(x, y, net) of each pin]} and the x past the last device.
     """
     pins, cursor = {}, start
     for name, w, l, lvt, inner, outer, gate, *more in devices:
@@ -241,6 +241,7 @@ def frame(cell, x1, x2, bottom, ntall, top, ptall):
 
 
 def connect(cell, pins, tracks, rails, reach=()):
+    """Run each pin in met1 to its rail, or to its net's track with a via; reach stretches tracks."""
     spans = {}
     for x, y, net in pins:
         if net in rails:
