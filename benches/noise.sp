@@ -37,7 +37,7 @@ cload r2 0 120f
 * bench-only DC point: 1 TOhm from the output to the amplifier's gate closes the loop at DC only
 * (pole below 1 Hz), and 15 nA drawn from the output makes one output device carry the current
 * at the edge of its dead zone, where the loop stops
-rdc r1 xs1.xamp.g 1e12
+rdc r1 xs1.g 1e12
 istop r1 0 15n
 
 * MIM unit at this corner, for the kT/C terms

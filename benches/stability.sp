@@ -40,7 +40,7 @@ cplo3 lo3 0 2f
 cphi6 hi6 0 2f
 cplo6 lo6 0 2f
 
-* flash clocked as in the core
+* flash clocked and stage 6 loaded as in the core
 xfk1n fk1 phi1e_n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfk1p fk1 phi1e_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xfk2n fck fk1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,6 +48,7 @@ xfk2p fck fk1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xf1 r6 t2 fck f1 f1_n vdd 0 strongarm
 xf2 r6 t4 fck f2 f2_n vdd 0 strongarm
 xf3 r6 t6 fck f3 f3_n vdd 0 strongarm
+xcl6 r6 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 cpf1 f1 0 2f
 cpf2 f2 0 2f
 cpf3 f3 0 2f

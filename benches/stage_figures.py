@@ -24,11 +24,12 @@ SIGNALS = ["vin", "r1", "r2", "r3", "r6", "phi1", "phi2", "phi1e", "phi2e", "vdd
 DELAYS = {"stage1": 0, "stage2": 1, "stage3": 1, "stage6": 2}
 
 # Conversions of stage.sp, counted from 1. The first only warms the stages up, each
-# conversion beyond the range is followed by a repeat of an earlier one, and the last holds
-# the dead-zone test.
-CONVERSIONS = range(2, 13)
+# conversion beyond the range is followed by a repeat of an earlier one, the twelfth holds
+# the dead-zone test, and the last repeats it without the test.
+CONVERSIONS = range(2, 14)
 REPEATS = {9: 2, 11: 3}
 TEST = 12
+QUIET = 13
 
 # A conversion counts in the fits of a stage when its ideal residue lies in the range
 RANGE = (0.25, 1.55)
@@ -36,8 +37,10 @@ RANGE = (0.25, 1.55)
 # Cs equals Cf, so an error at the summing node reaches the residue doubled
 NOISE_GAIN = 2.0
 
-# The dead-zone test pushes charge into the summing node from 45 ns into amplification;
-# the loop has let the ramp through both ways when its output moved this far each way
+# The dead-zone test pushes charge into the summing node from 45 ns into amplification. It
+# is read against the same instants of the quiet repeat one period later, so that a loop
+# still creeping towards rest does not count as a response. The loop has let the ramp
+# through both ways when its output moved this far each way.
 TEST_START = 40e-9
 RESPONSE = 0.05e-3
 
@@ -54,17 +57,6 @@ def reference(data, high, low, threshold, moment):
     if below:
         return read(data, "vrefn", moment), -1
     return read(data, "vcm", moment), 0
-
-
-def window(data, name, start, stop):
-    """Values of v(name) on the simulator's own points in [start, stop]."""
-    times = data["time"]
-    first = bisect.bisect_left(times, start)
-    last = bisect.bisect_right(times, stop)
-    if last - first < 2:
-        raise InputError(f"fewer than two points of v({name}) between {start * 1e9:.1f} ns "
-                         f"and {stop * 1e9:.1f} ns")
-    return data[name][first:last]
 
 
 def solve(rows, values):
@@ -114,21 +106,32 @@ def conversions(data, threshold, stage):
     return results
 
 
-def dead_zone(data, stage, test):
-    """Dead zone at the summing node, and rest point at the gate against its auto-zero
-    level, from the charge ramp of the dead-zone test."""
+def difference(data, name, start, stop, shift):
+    """v(name) over [start, stop] less v(name) one shift later, on the simulator's points."""
+    times = data["time"]
+    first = bisect.bisect_left(times, start)
+    last = bisect.bisect_right(times, stop)
+    if last - first < 2:
+        raise InputError(f"fewer than two points of v({name}) between {start * 1e9:.1f} ns "
+                         f"and {stop * 1e9:.1f} ns")
+    return [data[name][index] - read(data, name, times[index] + shift)
+            for index in range(first, last)]
+
+
+def dead_zone(data, stage, test, quiet):
+    """Dead zone at the summing node from the charge ramp of the dead-zone test, and rest
+    point of the gate against its auto-zero level from the quiet repeat."""
     name, _, residue, _, _, summing, gate, _, _ = stage
     start, stop = test["start"] + TEST_START, test["stop"]
-    before = read(data, residue, start)
-    outputs = window(data, residue, start, stop)
-    if before - min(outputs) < RESPONSE or max(outputs) - before < RESPONSE:
+    shift = quiet["sampled"] - test["sampled"]
+    outputs = difference(data, residue, start, stop, shift)
+    down, up = outputs[0] - min(outputs), max(outputs) - outputs[0]
+    if down < RESPONSE or up < RESPONSE:
         raise InputError(f"{name}: the dead-zone test moved the residue by "
-                         f"{1000 * (before - min(outputs)):.4g} mV down and "
-                         f"{1000 * (max(outputs) - before):.4g} mV up, so it never "
+                         f"{1000 * down:.4g} mV down and {1000 * up:.4g} mV up, so it never "
                          f"reached both edges")
-    sums = window(data, summing, start, stop)
-    gates = window(data, gate, start, stop)
-    rest = (max(gates) + min(gates)) / 2 - read_before(data, gate, test["sampled"])
+    sums = difference(data, summing, start, stop, shift)
+    rest = read_before(data, gate, quiet["stop"]) - read_before(data, gate, quiet["sampled"])
     return 1000 * (max(sums) - min(sums)), 1000 * rest
 
 
@@ -161,7 +164,7 @@ def measure(path):
 
         # Fit the residue error against the ideal residue
         gain, offset = fit([(r["ideal"] - r["vcm"], r["error"]) for r in used])
-        width, rest = dead_zone(data, stage, results[TEST])
+        width, rest = dead_zone(data, stage, results[TEST], results[QUIET])
         figures[f"{name}_gain_error_pct"] = 100 * gain
         figures[f"{name}_offset_mv"] = 1000 * offset
         figures[f"{name}_rest_mv"] = rest

@@ -1,5 +1,6 @@
 * Actively biased ring amplifier
 * wi sets the input inverter and wo the output stage, so each stage scales them to its load.
+* g, v1, vcp, vcn and x are brought out so that the schematic stages can carry their wire loads.
 .subckt ringamp sum out az az_n en en_n g v1 vcp vcn x vdd vss wi=4 wo=4
 
 * auto-zero capacitor
@@ -13,7 +14,8 @@ xcaz2 g sum sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcaz3 g sum sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * input inverter
-* minimum length keeps the node v1 fast, and its gain is traded for stability at ss_cold
+* minimum length keeps v1 fast: longer inverters raised the gain but the loop then
+* relaxation-oscillated at every corner
 * wi = 4 draws about 110 uA at tt and 25 uA at ss_cold while shorted
 xm1n v1 g vss vss sky130_fd_pr__nfet_01v8 w={wi} l=0.15 ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58} ps={2*wi+0.58}
 xm1p v1 g vdd vdd sky130_fd_pr__pfet_01v8 w={2*wi} l=0.15 ad={0.58*wi} as={0.58*wi} pd={4*wi+0.58} ps={4*wi+0.58}
@@ -25,16 +27,19 @@ xsazn g az v1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xsazp g az_n v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage
-* 1 um and 0.5 um keep the ratio of the input inverter, so its trip point tracks over corners
-xm2p vcp v1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* same ratio as the input inverter, so its trip point tracks over corners
+* 1.5 um and 0.75 um: the larger current drains vcp and vcn faster after a slew, which
+* moved the stage-1 rest point from -2.3 mV to -1.5 mV at tt
+xm2p vcp v1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * back-to-back bias pair between the second-stage drains
+* widths follow the second stage, so the drop across the pair stays as it was
 * low-threshold PMOS in its own well at vcp: with neither body effect nor a high threshold,
 * vcp falls far enough that the output PMOS drives hard with 0.2 V across it at 1.7 V
-xmbp x vss vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbp x vss vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.83 ps=1.83
 * 1.5 um: the shortest tried that leaves both output devices in weak inversion at rest at tt
-xmbn x vdd vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbn x vdd vcn vss sky130_fd_pr__nfet_01v8 w=0.63 l=1.5 ad=0.18 as=0.18 pd=1.83 ps=1.83
 
 * output stage held off outside amplification
 xsvcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

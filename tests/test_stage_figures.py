@@ -18,8 +18,8 @@ COLUMNS = (["vin", "r1", "r2", "r3", "r6", "phi1", "phi2", "phi1e", "phi2e", "vd
            + ["vrefp", "vcm", "vrefn"] + GATES + SUMS)
 VREFP, VCM, VREFN = 1.4996, 0.9003, 0.3004
 
-# Levels of stage.sp, conversion 1 first
-LEVELS = [0.9, 0.300, 1.500, 0.745, 0.755, 1.045, 1.055, 0.2, 0.300, 1.6, 1.500, 0.9]
+# Levels of stage.sp, conversion 1 first; the last repeats the dead-zone test without it
+LEVELS = [0.9, 0.300, 1.500, 0.745, 0.755, 1.045, 1.055, 0.2, 0.300, 1.6, 1.500, 0.9, 0.9]
 TEST = 12
 
 # Known answers of each stage: gain error, residue offset in V, dead zone and rest point in V
@@ -39,11 +39,12 @@ def reference(level):
 
 
 def stage_record(path, gains=GAINS, offsets=OFFSETS, zones=ZONES, rests=RESTS, extra=None,
-                 stuck=None, stop=14.05 * PERIOD, drop=None, supply=1.8):
+                 stuck=None, creep=0.0, stop=15.05 * PERIOD, drop=None, supply=1.8):
     """Stage s (0 to 3) samples conversion k as its early phase falls at k T + s T / 2 - 3 ns,
     amplifies from 4.5 ns later and hands over as the next early phase falls, T / 2 after
     its own. extra adds mV to one stage's error in one conversion; stuck keeps one stage's
-    residue still through its dead-zone test."""
+    residue still through its dead-zone test; creep lets every residue of the last two
+    conversions fall by that many mV from 30 ns into amplification."""
     record = Record(stop)
     for column in COLUMNS:
         record.hold(column, 0.0)
@@ -61,7 +62,7 @@ def stage_record(path, gains=GAINS, offsets=OFFSETS, zones=ZONES, rests=RESTS, e
         record.hold(column, GATE_REST)
 
     # Clock phases, each edge 1 ns long
-    for cycle in range(15):
+    for cycle in range(16):
         start = cycle * PERIOD
         record.step("phi2e", start + PERIOD / 2 - 3 * NS, 0.0)
         record.step("phi2", start + PERIOD / 2 - 1.5 * NS, 0.0)
@@ -98,8 +99,11 @@ def stage_record(path, gains=GAINS, offsets=OFFSETS, zones=ZONES, rests=RESTS, e
                 record.step(low, handover + 3 * NS, 0.0)
 
             # Residue slews from VCM and holds until the next stage has sampled it
+            drift = creep / 1000 if conversion >= TEST else 0.0
             record.ramp(column, start, 0.9)
-            record.ramp(column, start + 15 * NS, final)
+            record.ramp(column, start + 15 * NS, final + drift)
+            record.ramp(column, start + 30 * NS, final + drift)
+            final_level = final
 
             # Gate leaves its auto-zero level for its rest point while amplifying
             gate, summing = GATES[index], SUMS[index]
@@ -121,11 +125,10 @@ def stage_record(path, gains=GAINS, offsets=OFFSETS, zones=ZONES, rests=RESTS, e
                 record.ramp(summing, test + 30 * NS, VCM - half)
                 record.ramp(summing, test + 40 * NS, VCM)
                 move = 0.0 if stuck == index else 0.0003
-                record.ramp(column, test + 10 * NS, final)
-                record.ramp(column, test + 15 * NS, final - move)
-                record.ramp(column, test + 25 * NS, final)
-                record.ramp(column, test + 30 * NS, final + move)
-                record.ramp(column, test + 40 * NS, final)
+                for moment, shift in ((10, 0.0), (15, -move), (25, 0.0), (30, move), (40, 0.0)):
+                    late = (test + moment * NS - start - 30 * NS) / (handover - start - 30 * NS)
+                    record.ramp(column, test + moment * NS, final + drift * (1 - late) + shift)
+            record.ramp(column, handover, final_level)
             record.ramp(column, handover + 1 * NS, final)
             record.ramp(column, handover + 3 * NS, 0.9)
             record.ramp(gate, handover + 1 * NS, GATE_REST + rests[index])
@@ -147,7 +150,7 @@ def expected(gains=GAINS, offsets=OFFSETS, extra=None):
             error = gains[index] * (ideal - VCM) + offsets[index]
             if extra and extra[0] == index and extra[1] == conversion:
                 error += extra[2] / 1000
-            if 0.25 <= ideal <= 1.55 and 2 <= conversion < TEST:
+            if 0.25 <= ideal <= 1.55 and conversion >= 2 and conversion != TEST:
                 worst = max(worst, 1000 * abs(error))
             changes[(index, conversion)] = error
             held = min(max(ideal + error, 0.0), 1.8)
@@ -179,7 +182,7 @@ class StageFiguresTest(ScriptCase):
                 self.assertAlmostEqual(figures[f"{stage}_deadzone_mv"], 1000 * ZONES[index],
                                        places=4)
                 self.assertAlmostEqual(figures[f"{stage}_rest_mv"], 1000 * RESTS[index],
-                                       delta=0.02 * 1000 * ZONES[index])
+                                       places=4)
         worst, recovery = expected()
         self.assertAlmostEqual(figures["gain_error_pct"], 0.3, places=4)
         self.assertAlmostEqual(figures["summing_offset_mv"], 1.05, places=4)
@@ -218,8 +221,14 @@ class StageFiguresTest(ScriptCase):
 
     def test_rest_point_sign(self):
         figures = self.figures_of(rests=[-0.0004, 0.0001, 0.0001, 0.0001])
-        self.assertAlmostEqual(figures["stage1_rest_mv"], -0.4, delta=0.01)
-        self.assertAlmostEqual(figures["rest_mv"], 0.4, delta=0.01)
+        self.assertAlmostEqual(figures["stage1_rest_mv"], -0.4, places=4)
+        self.assertAlmostEqual(figures["rest_mv"], 0.4, places=4)
+
+    def test_creep_is_not_a_response(self):
+        figures = self.figures_of(creep=2.0)
+        self.assertAlmostEqual(figures["stage3_deadzone_mv"], 0.6, places=4)
+        stage_record(self.path, stuck=2, creep=2.0)
+        self.assert_fails(self.run_script(), "stage3: the dead-zone test")
 
     def test_dead_zone_test_without_response(self):
         stage_record(self.path, stuck=2)
