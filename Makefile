@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot staircase test test-logic test-scripts signoff plots
+.PHONY: all rtl layout layout-plot staircase crossed test test-logic test-scripts signoff plots
 
 all: rtl
 
@@ -29,6 +29,14 @@ build/layout/stage1.gds: layout/stage1.py
 
 layout-plot: layout
 	$(KLAYOUT) -zz -r scripts/layout_plot.py
+
+# short benches once at every crossed corner, recorded in doc/crossed.rst (outside CI)
+CROSSINGS = $(shell $(PYTHON) -c "import tomllib; print(','.join(corner['name'] for corner in tomllib.load(open('signoff/crossed.toml', 'rb'))['corner']))")
+CROSSED_BENCHES = stage settling stability clock_check bootstrap_check strongarm_timing
+
+crossed: rtl layout
+	$(SIGNOFF) sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed -j 6
+	$(PYTHON) scripts/crossed_record.py --run build/crossed
 
 # converter staircase at the typical corner
 staircase: rtl
