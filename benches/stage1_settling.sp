@@ -5,7 +5,7 @@
 .param tclk={1/fclk} tstop={8*tclk}
 
 * phases as the clock generator gives them at tt: 2.25 ns gaps, early phases falling 1.5 ns
-* ahead, 0.5 ns edges; phi2e is read only, as the instant stage 2 would sample
+* ahead, 0.5 ns edges
 .param gap=2.25n lead=1.5n edge=0.5n
 
 * supply, references through 100 Ohm
@@ -34,6 +34,7 @@ vphi1en phi1e_n_src 0 pulse({vdd} 0 {tclk/2+lead+gap} {edge} {edge} {tclk/2-gap-
 vphi2 phi2_src 0 pulse({vdd} 0 {tclk/2+lead} {edge} {edge} {tclk/2+gap-edge} {tclk})
 vphi2n phi2_n_src 0 pulse(0 {vdd} {tclk/2+lead} {edge} {edge} {tclk/2+gap-edge} {tclk})
 vphi2e phi2e_src 0 pulse({vdd} 0 {tclk/2} {edge} {edge} {tclk/2+lead+gap-edge} {tclk})
+vphi2en phi2e_n_src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2+lead+gap-edge} {tclk})
 
 * phase drivers, about the output resistance of the clock generator's final inverters
 rphi1 phi1_src phi1 200
@@ -43,7 +44,7 @@ rphi1en phi1e_n_src phi1e_n 200
 rphi2 phi2_src phi2 200
 rphi2n phi2_n_src phi2_n 200
 rphi2e phi2e_src phi2e 200
-cphi2e phi2e 0 50f
+rphi2en phi2e_n_src phi2e_n 200
 
 * inputs as in the settling bench, one conversion a period
 vlevel level 0 pwl(0 0.9
@@ -56,16 +57,29 @@ vlevel level 0 pwl(0 0.9
 rsrc level vin 5k
 chold vin 0 2p
 
-* stage 1, loaded by the input of stage 2: Cs and Cf of two units each, with its bottom-plate
-* wiring and its two comparator inputs
+* stage 1
 xs1 vin r1 vrefp vcm vrefn t5 t3 phi1 phi1_n phi1e phi1e_n phi2 phi2_n hi1 lo1 vdd 0 stage1
-xcl0 r1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcl1 r1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcl2 r1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcl3 r1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-cwire r1 0 30f
 cphi1 hi1 0 2f
 cplo1 lo1 0 2f
+
+* load: the sampling network of stage 2 from kit devices, as in netlist/stage2.sp, since a
+* bench of this configuration may hold no other cell; its two comparator inputs and the
+* output wire as capacitors
+xinn r1 phi2 bs2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp r1 phi2_n bs2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xjn bs2 phi2 bf2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xjp bs2 phi2_n bf2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs0 sum2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcs1 sum2 bs2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf0 sum2 bf2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf1 sum2 bf2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xsn sum2 phi2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp sum2 phi2e_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cbs2 bs2 0 8f
+cbf2 bf2 0 8f
+csum2 sum2 0 9f
+ccomp r1 0 16f
+cwire r1 0 15f
 
 .csparam tstop={tstop}
 
