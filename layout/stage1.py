@@ -1,5 +1,6 @@
 # Stage 1 layout
 
+import math
 import os
 
 import klayout.db as db
@@ -177,27 +178,42 @@ def res_high_po(cell, x, y, length):
     return ends
 
 
-def mim(cell, x, y, w, l, tab="right"):
-    """cap_mim_m3_1 from (x, y): met3 plate with a via2 column on a tab, met4 over a via3 array.
+def mim(cell, x, y, w, l, tab="right", cover=True):
+    """cap_mim_m3_1 from (x, y): met3 plate, with a via2 column on a tab to the left or right.
 
+    With cover, met4 covers the top over a via3 array; without it the caller reaches the top.
     Returns the centre line of the tab's via2 column, or None without a tab.
     """
     rect(cell, CAPM, x, y, x + w, y + l)
-    count = [int((size - 0.8) / 0.4 + 1e-6) + 1 for size in (w, l)]
-    offset = [(size - (n - 1) * 0.4 - 0.2) / 2 for size, n in zip((w, l), count)]
-    for i in range(count[0]):
-        for j in range(count[1]):
-            rect(cell, VIA3, x + offset[0] + i * 0.4, y + offset[1] + j * 0.4,
-                 x + offset[0] + i * 0.4 + 0.2, y + offset[1] + j * 0.4 + 0.2)
-    rect(cell, MET4, x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    if cover:
+        count = [int((size - 0.8) / 0.4 + 1e-6) + 1 for size in (w, l)]
+        offset = [(size - (n - 1) * 0.4 - 0.2) / 2 for size, n in zip((w, l), count)]
+        for i in range(count[0]):
+            for j in range(count[1]):
+                rect(cell, VIA3, x + offset[0] + i * 0.4, y + offset[1] + j * 0.4,
+                     x + offset[0] + i * 0.4 + 0.2, y + offset[1] + j * 0.4 + 0.2)
+        rect(cell, MET4, x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    if tab is None:
+        rect(cell, MET3, x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+        return None
     if tab == "right":
         rect(cell, MET3, x - 0.2, y - 0.2, x + w + 0.75, y + l + 0.2)
-        vias = int((l - 0.6) / 0.5 + 1e-6) + 1
-        for n in range(vias):
-            via2(cell, x + w + 0.45, y + l / 2 + (n - (vias - 1) / 2) * 0.5)
-        return x + w + 0.45
-    rect(cell, MET3, x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
-    return None
+        column = x + w + 0.45
+    else:
+        rect(cell, MET3, x - 0.75, y - 0.2, x + w + 0.2, y + l + 0.2)
+        column = x - 0.45
+    vias = int((l - 0.6) / 0.5 + 1e-6) + 1
+    for n in range(vias):
+        via2(cell, column, y + l / 2 + (n - (vias - 1) / 2) * 0.5)
+    rect(cell, MET2, column - 0.185, y + l / 2 - (vias - 1) * 0.25 - 0.185,
+         column + 0.185, y + l / 2 + (vias - 1) * 0.25 + 0.185)
+    return column
+
+
+def top_via(cell, x, y):
+    """One via3 from a MIM top to a met4 pad."""
+    square(cell, VIA3, x, y, 0.1)
+    square(cell, MET4, x, y, 0.2)
 
 
 # Rows and channels
@@ -362,7 +378,7 @@ def dac_switch():
             ("xtnp", 4, 0.35, True, "vrefn", "bot", "seln_n")]
     order = ["hi", "lo", "pa", "selp", "n1", "seln", "n2", "mid", "selm", "n4", "vrefp", "selp_n", "seln_n", "n3",
              "bot", "selm_n", "vrefn", "vcm"]
-    return two_rows(cell, nmos, pmos, order, {"hi": -1, "lo": -1, "pa": -1, "bot": 1, "vrefp": 1, "vcm": 1, "vrefn": 1})
+    return two_rows(cell, nmos, pmos, order, {"hi": -1, "lo": -1, "pa": -1, "bot": 1, "vrefp": -1, "vcm": -1, "vrefn": -1})
 
 
 def two_rows(cell, nmos, pmos, order, ports, shift=0.0):
@@ -380,7 +396,7 @@ def two_rows(cell, nmos, pmos, order, ports, shift=0.0):
     top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + ptall
     found, edge = half_row(cell, "p", top, shift, pmos, 1)
     ppins = [pin for pins in found.values() for pin in pins]
-    right = max(right, edge)
+    right = math.ceil(max(right, edge) * 100 - 1e-6) / 100
     rails = frame(cell, -0.6, right, bottom, ntall, top, ptall)
     ends = {net: (-0.3 if side < 0 else right - 0.3) for net, side in ports.items()}
     connect(cell, npins + ppins, tracks, rails, list(ends.items()))
@@ -395,18 +411,47 @@ def two_rows(cell, nmos, pmos, order, ports, shift=0.0):
 
 def switches():
     cell = LAYOUT.create_cell("switches")
-    nmos = [("xrn", 0.42, 0.15, True, "out", "vcm", "ps"),
-            ("xfn", 2, 0.15, True, "out", "bf", "pa"),
-            ("xjn", 2, 0.15, True, "bs", "bf", "ps"),
-            ("xsn", 0.42, 0.15, True, "vcm", "sum", "pse")]
-    pmos = [("xrp", 0.84, 0.35, True, "out", "vcm", "ps_n"),
-            ("xfp", 4, 0.35, True, "out", "bf", "pa_n"),
-            ("xjp", 4, 0.35, True, "bs", "bf", "ps_n"),
-            ("xsp", 0.42, 0.35, True, "vcm", "sum", "pse_n")]
-    order = ["ps", "pa", "pse", "pse_n", "pa_n", "bf", "sum", "out", "bs", "vcm", "ps_n"]
-    sides = {"out": -1, "ps": -1, "ps_n": -1, "pa": -1, "pa_n": -1, "pse": -1, "pse_n": -1, "vcm": -1,
-             "bs": -1, "bf": -1, "sum": 1}
-    return two_rows(cell, nmos, pmos, order, sides)
+    nmos = [("xjn", 2, 0.15, True, "bs", "bf", "ps"),
+            ("xfn", 2, 0.15, True, "bf", "out", "pa"),
+            ("xrn", 0.42, 0.15, True, "out", "vcm", "ps")]
+    pmos = [("xjp", 4, 0.35, True, "bs", "bf", "ps_n"),
+            ("xfp", 4, 0.35, True, "bf", "out", "pa_n"),
+            ("xrp", 0.84, 0.35, True, "out", "vcm", "ps_n")]
+    order = ["ps", "pa", "pa_n", "ps_n", "vcm", "out", "bs", "bf"]
+    return two_rows(cell, nmos, pmos, order, {net: -1 for net in order})
+
+
+def sum_switch():
+    """The summing-node switch pair, stacked so that sum is one short met1 column on the right.
+
+    Both gates leave on the left, beyond the vcm terminals, so vcm lies between sum and the
+    phase lines. The pse and pse_n tracks sit one pitch below and above the sum stub.
+    """
+    cell = LAYOUT.create_cell("sum_switch")
+    bottom, tall, centre = 0.505, 0.42, 1.3
+    tracks = {net: bottom + tall + 0.83 + n * PITCH for n, net in enumerate(("pse", "vcm", "pse_n"))}
+    top = tracks["pse_n"] + 0.45 + 0.335 + tall
+    lower = mos(cell, centre, bottom, tall, 0.15, "n", lvt=True, gate_side=-1)
+    upper = mos(cell, centre - 0.1, top, tall, 0.35, "p", lvt=True, gate_side=-1)
+    rails = frame(cell, -0.6, 2.0, bottom, tall, top, tall)
+
+    # run sum straight from drain to drain and out on the vcm level
+    x = lower["b"][0]
+    wire(cell, MET1, [lower["b"], upper["b"]], TRACK)
+    via1(cell, x, tracks["vcm"])
+    wire(cell, MET2, [(x, tracks["vcm"]), (2.3, tracks["vcm"])], TRACK)
+
+    # wire the rest, with the vcm via on the PMOS column to keep it clear of the sum via
+    pins = [(*upper["a"], "vcm"), (*lower["a"], "vcm"), (*lower["g"], "pse"), (*upper["g"], "pse_n")]
+    connect(cell, pins, tracks, rails, [(net, -0.3) for net in tracks])
+    for net in tracks:
+        label(cell, MET2, net, -0.3, tracks[net])
+    label(cell, MET2, "sum", 2.3, tracks["vcm"])
+    label(cell, MET1, "vss", 0, rails["vss"])
+    label(cell, MET1, "vdd", 0, rails["vdd"])
+    ports = {net: (-0.3, y) for net, y in tracks.items()}
+    ports["sum"] = (2.3, tracks["vcm"])
+    return cell, ports, 2.0, rails
 
 
 def clock_inverters():
@@ -486,68 +531,90 @@ def bootstrap_switch():
 def mdac_array():
     """Cs (plates on bs) and Cf (plates on bf) in a common-centroid 2 x 4 block, ringed by dummies.
 
-    Row 1 has its plate tabs on the right and row 2 on the left, so that every tab drops in met2
-    past the other row to the buses below. The top plates (sum) leave on the right in met4.
+    Plates of one net that touch across a column gap are merged in met3, and diagonal neighbours
+    are joined in met2 where the lower one's right tab meets the upper one's left tab. Each net
+    then drops in met2 through the dummy row to its own met3 line below the array (bf at -1.7,
+    bs at -3.0), which the stage draws. Every top plate is reached by a single via3 near its edge,
+    because met4 over a plate adds about 0.3 fF/um2 to its bottom plate in the extraction.
     """
     cell = LAYOUT.create_cell("mdac_array")
     unit, across, up = 4.85, 7.0, 6.45
-    pattern = {(1, 1): "bs", (2, 1): "bf", (3, 1): "bf", (4, 1): "bs",
-               (1, 2): "bf", (2, 2): "bs", (3, 2): "bs", (4, 2): "bf"}
-    buses = {"bs": -2.0, "bf": -1.3}
+    gap = across - unit
+    middle = up + unit + (up - unit) / 2
+    lines = {"bf": -1.7, "bs": -3.0}
+    pattern = {(1, 1): "bf", (2, 1): "bs", (3, 1): "bs", (4, 1): "bf",
+               (1, 2): "bs", (2, 2): "bf", (3, 2): "bf", (4, 2): "bs"}
+    tabs = {(1, 1): "right", (3, 1): "right", (4, 1): "right", (1, 2): "left", (2, 2): "left", (4, 2): "left"}
+    ring = [(c, 0) for c in range(6)] + [(c, 3) for c in range(6)] + [(0, 1), (0, 2), (5, 1), (5, 2)]
 
-    # draw the units
+    # draw the units and reach each real top from the row gap
+    columns = {}
     for column in range(6):
         for row in range(4):
             x, y = column * across, row * up
-            net = pattern.get((column, row))
-            if net is None:
-                mim(cell, x, y, unit, unit, tab=None)
-                continue
-            column_x = mim(cell, x, y, unit, unit, tab="right") if row == 1 else None
-            if row == 2:
-                mim(cell, x, y, unit, unit, tab=None)
-                rect(cell, MET3, x - 0.75, y - 0.2, x, y + unit + 0.2)
-                column_x = x - 0.45
-                vias = int((unit - 0.6) / 0.5 + 1e-6) + 1
-                for n in range(vias):
-                    via2(cell, column_x, y + unit / 2 + (n - (vias - 1) / 2) * 0.5)
-            rect(cell, MET2, column_x - 0.185, buses[net], column_x + 0.185, y + unit - 0.2)
-            via1(cell, column_x, buses[net])
+            columns[column, row] = mim(cell, x, y, unit, unit, tab=tabs.get((column, row)), cover=False)
+            if (column, row) in pattern:
+                edge = y + unit - 0.425 if row == 1 else y + 0.425
+                top_via(cell, x + unit / 2, edge)
+                wire(cell, MET4, [(x + unit / 2, edge), (x + unit / 2, middle)], 0.4)
 
-    # merge the dummy plates in met3 and tie their tops down to them in the gaps
-    ring = [(c, 0) for c in range(6)] + [(c, 3) for c in range(6)] + [(0, 1), (0, 2), (5, 1), (5, 2)]
+    # merge same-net neighbours across the middle column gap
+    for row in (1, 2):
+        rect(cell, MET3, 2 * across + unit, row * up - 0.2, 3 * across, row * up + unit + 0.2)
+
+    # join diagonal neighbours and drop each net to its line
+    jog, shelf = middle - 0.45, up - (up - unit) / 2
+    paths = [("bf", [(columns[2, 2], 2 * up + unit / 2), (columns[2, 2], jog), (columns[1, 1], jog),
+                     (columns[1, 1], up + unit / 2), (columns[1, 1], shelf), (across + unit + gap / 2, shelf),
+                     (across + unit + gap / 2, lines["bf"])]),
+             ("bs", [(columns[4, 2], 2 * up + unit / 2), (columns[4, 2], jog), (columns[3, 1], jog),
+                     (columns[3, 1], up + unit / 2)]),
+             ("bf", [(columns[4, 1], up + unit / 2), (columns[4, 1], shelf), (4 * across + unit + gap / 2, shelf),
+                     (4 * across + unit + gap / 2, lines["bf"])]),
+             ("bs", [(columns[1, 2], 2 * up + unit / 2), (columns[1, 2], middle), (unit + gap / 2, middle),
+                     (unit + gap / 2, lines["bs"])]),
+             ("bs", [(2 * across + unit + gap / 2, up + unit / 2), (2 * across + unit + gap / 2, lines["bs"])])]
+    for n in (-1, 0, 1):
+        via2(cell, 2 * across + unit + gap / 2, up + unit / 2 + n * 0.5)
+    rect(cell, MET2, 2 * across + unit + gap / 2 - 0.185, up + unit / 2 - 0.685,
+         2 * across + unit + gap / 2 + 0.185, up + unit / 2 + 0.685)
+    drops = {"bs": [], "bf": []}
+    for net, points in paths:
+        wire(cell, MET2, points, 0.3)
+        if points[-1][1] == lines[net]:
+            via2(cell, *points[-1])
+            drops[net].append(points[-1][0])
+
+    # merge the dummy plates; the bottom row only by narrow bridges where a drop passes under
+    tie = (3 * across + unit + gap / 2, 0.9)
     for column, row in ring:
         x, y = column * across, row * up
-        if (column + 1, row) in ring and row in (0, 3):
+        if (column + 1, row) in ring and row == 3 or (column, row) == (3, 0):
             rect(cell, MET3, x + unit, y - 0.2, x + across, y + unit + 0.2)
-        if (column, row + 1) in ring and column in (0, 5):
+        elif (column + 1, row) in ring:
+            rect(cell, MET3, x + unit, y + unit / 2 - 0.25, x + across, y + unit / 2 + 0.25)
+        if (column, row + 1) in ring and column in (0, 5) and (column, row) != (5, 1):
             rect(cell, MET3, x - 0.2, y + unit, x + unit + 0.2, y + up)
+
+    # tie each dummy top to the ring in the nearest gap
+    for column, row in ring:
+        x, y = column * across, row * up
         if row in (0, 3):
-            gap = x + unit + (across - unit) / 2 if column < 5 else x - (across - unit) / 2
-            rect(cell, MET4, min(gap, x + 1), y + unit / 2 - 0.5, max(gap, x + unit - 1), y + unit / 2 + 0.5)
-            via3(cell, gap, y + unit / 2)
+            side = 1 if column < 5 else -1
+            pad = (x + unit / 2 + side * (unit / 2 - 0.425), y + unit / 2)
+            spot = (x + unit / 2 + side * (unit + gap) / 2, y + unit / 2)
         else:
-            gap = y - (up - unit) / 2 if row == 1 else y + unit + (up - unit) / 2
-            rect(cell, MET4, x + unit / 2 - 0.5, min(gap, y + 1), x + unit / 2 + 0.5, max(gap, y + unit - 1))
-            via3(cell, x + unit / 2, gap)
+            side = -1 if row == 1 else 1
+            pad = (x + unit / 2, y + unit / 2 + side * (unit / 2 - 0.425))
+            spot = (x + unit / 2, y + unit / 2 + side * (unit + (up - unit)) / 2)
+        top_via(cell, *pad)
+        wire(cell, MET4, [pad, spot], 0.4)
+        via3(cell, *spot)
 
-    # join the top plates in met4
-    middle = up + unit + (up - unit) / 2
-    for column in range(1, 5):
-        x = column * across
-        rect(cell, MET4, x + unit / 2 - 0.5, up + 1, x + unit / 2 + 0.5, 2 * up + unit - 1)
-    rect(cell, MET4, across + unit / 2 - 0.5, middle - 0.5, 6 * across, middle + 0.5)
-    for row in (1, 2):
-        rect(cell, MET4, across + 1, row * up + unit / 2 - 0.5, 4 * across + unit - 1, row * up + unit / 2 + 0.5)
-
-    # run the plate buses and tie the dummies to vss
-    left, right = -0.5, 5 * across + unit
-    for net, y in buses.items():
-        wire(cell, MET1, [(left, y), (right, y)], 0.4)
-    ring_tie = (unit + (across - unit) / 2, 0.5)
-    via2(cell, *ring_tie)
-    return cell, {"sum": (6 * across, middle), "bs": (left, buses["bs"]), "bf": (right, buses["bf"]),
-                  "vss": ring_tie}
+    # join the top plates in the row gap and leave on the right
+    wire(cell, MET4, [(across + unit / 2, middle), (6 * across, middle)], 0.4)
+    via2(cell, *tie)
+    return cell, {"sum": (6 * across, middle), "vss": tie}, drops, lines
 
 
 # Ring amplifier
@@ -641,10 +708,10 @@ def ringamp():
 
 # Stage assembly
 
-BUS = ["vin", "th_hi", "th_lo", "bs", "bf", "out", "vcm", "vrefp", "vrefn", "hi", "lo", "ckc",
-       "pa", "pa_n", "pse", "pse_n", "ps", "ps_n"]
+BUS = ["vin", "th_hi", "th_lo", "out", "vcm", "vrefp", "vrefn", "hi", "lo", "pa", "pa_n", "pse", "pse_n", "ps", "ps_n"]
 PORTS = ["vin", "out", "vrefp", "vcm", "vrefn", "th_hi", "th_lo", "ps", "ps_n", "pse", "pse_n", "pa", "pa_n",
          "hi", "lo"]
+STEP = 0.85
 
 
 class Placed:
@@ -673,99 +740,115 @@ def drop(top, start, riser, bottom, net, spans):
     spans.setdefault(net, []).append(riser)
 
 
+def riser(top, starts, x, end):
+    """Port track ends to one met3 riser at x that runs to y = end."""
+    for start in starts:
+        wire(top, MET2, [start, (x, start[1])], TRACK)
+        via2(top, x, start[1])
+    ys = [start[1] for start in starts] + [end]
+    wire(top, MET3, [(x, min(ys)), (x, max(ys))], 0.3)
+
+
 def main():
     top = LAYOUT.create_cell("stage1")
-    upper = 24.0
+    upper, floor = 24.0, 31.0
     bus = {net: -3.0 - 0.7 * n for n, net in enumerate(BUS)}
-    spans = {}
+    spans, taps = {}, []
 
-    # place the lower tier: DAC, comparators and their clock, MDAC switches
-    dac = Placed(top, dac_switch(), 1.0, 0.0)
+    # place the comparators and their clock from the left, leaving riser gaps between them
     comparator = strongarm()
-    high = Placed(top, comparator, 43.0, 0.0, mirror=True)
-    clock = Placed(top, clock_inverters(), 57.0, 0.0)
-    low = Placed(top, comparator, 74.5, 0.0)
-    switch = Placed(top, switches(), 95.6, 0.0, mirror=True)
+    high = Placed(top, comparator, 0.6 + comparator[2] + 0.33, 0.0, mirror=True)
+    gap_a = high.x + comparator[2] + 0.33 + 0.6
+    clock = Placed(top, clock_inverters(), gap_a + 2 * STEP + 1.53, 0.0)
+    gap_b = clock.at(clock.right + 0.33, 0.0)[0] + 0.6
+    low = Placed(top, comparator, gap_b + 5 * STEP + 0.93 + comparator[2], 0.0)
+    gap_c = low.x + comparator[2] + 0.33 + 0.6
 
-    # place the upper tier: bootstrap, capacitor array, ring amplifier
-    boot = Placed(top, bootstrap_switch(), 3.0, upper)
-    array = Placed(top, mdac_array(), 42.0, upper + 3.0)
-    amp = Placed(top, ringamp(), 100.7, upper)
+    # place the DAC, then the MDAC switches with the bs and bf risers apart between them
+    dac = Placed(top, dac_switch(), gap_c + 6 * STEP + 1.53, 0.0)
+    plates = dac.at(dac.right + 0.93, 0.0)[0]
+    switch = Placed(top, switches(), plates + 7 * STEP + 1.53, 0.0)
+
+    # place the upper tier: bootstrap over the gap beside the clock, array over the DAC, ring amplifier
+    boot = Placed(top, bootstrap_switch(), gap_b + 3 * STEP + 2.3, upper)
+    made = mdac_array()
+    array = Placed(top, made[:2], dac.x + 3.5, floor)
+    drops, lines = made[2:]
+    amp = Placed(top, ringamp(), array.x + 42.0 + 1.4 + 14.8, upper)
+    plate_x, plate_y = amp.at("plate")
+    reset = Placed(top, sum_switch(), plate_x - 2.6, upper)
     print("placed", ", ".join(cell.name for cell in LAYOUT.each_cell() if cell.name != "stage1"))
 
     # drop the ports to the bus below the lower tier
-    for block, port, net, riser in (
-            (dac, "hi", "hi", -0.5), (dac, "lo", "lo", -1.35), (dac, "pa", "pa", -2.2),
-            (dac, "bot", "bs", 28.4), (dac, "vrefp", "vrefp", 29.25), (dac, "vcm", "vcm", 30.1),
-            (dac, "vrefn", "vrefn", 30.95), (high, "inn", "th_hi", 31.8),
-            (high, "inp", "vin", 53.8), (high, "outp", "hi", 54.65), (high, "clk", "ckc", 55.5),
-            (clock, "pse_n", "pse_n", 56.35), (clock, "ckc", "ckc", 61.6), (low, "clk", "ckc", 61.6),
-            (low, "inp", "th_lo", 62.45), (low, "outp", "lo", 63.3), (low, "inn", "vin", 85.3),
-            (switch, "out", "out", 97.3), (switch, "ps", "ps", 98.15), (switch, "ps_n", "ps_n", 99.0),
-            (switch, "pa", "pa", 99.85), (switch, "pa_n", "pa_n", 100.7), (switch, "pse", "pse", 101.55),
-            (switch, "pse_n", "pse_n", 102.4), (switch, "vcm", "vcm", 103.25), (switch, "bs", "bs", 104.1),
-            (switch, "bf", "bf", 104.95),
-            (boot, "vin", "vin", -3.2), (boot, "clk", "ps", -4.05), (boot, "clk_n", "ps_n", -4.9),
-            (boot, "vout", "bs", 40.3),
-            *((amp, port, net, amp.at(amp.right, 0.0)[0] + 1.4 + 0.85 * n) for n, (port, net) in enumerate(
+    for block, port, net, x in (
+            (high, "inn", "th_hi", high.x - comparator[2] - 0.93),
+            (high, "inp", "vin", gap_a), (high, "outp", "hi", gap_a + STEP), (clock, "pse_n", "pse_n", gap_a + 2 * STEP),
+            (boot, "clk", "ps", gap_b + STEP), (boot, "vin", "vin", gap_b + 2 * STEP),
+            (boot, "clk_n", "ps_n", gap_b + 3 * STEP), (low, "outp", "lo", gap_b + 4 * STEP),
+            (low, "inp", "th_lo", gap_b + 5 * STEP),
+            (low, "inn", "vin", gap_c), *((dac, port, port, gap_c + n * STEP) for n, port in enumerate(
+                ("vcm", "vrefn", "vrefp", "pa", "lo", "hi"), 1)),
+            *((switch, port, port, plates + n * STEP) for n, port in enumerate(
+                ("out", "vcm", "ps_n", "pa_n", "pa", "ps"), 1)),
+            *((reset, port, port, reset.at(-1.53 - n * STEP, 0.0)[0]) for n, port in enumerate(("pse", "vcm", "pse_n"))),
+            *((amp, port, net, amp.at(amp.right, 0.0)[0] + 1.4 + STEP * n) for n, (port, net) in enumerate(
                 (("out", "out"), ("az", "pse"), ("az_n", "pse_n"), ("en", "pa"), ("en_n", "pa_n"))))):
-        drop(top, block.at(port), riser, bus[net], net, spans)
+        drop(top, block.at(port), x, bus[net], net, spans)
     for net, xs in spans.items():
         wire(top, MET2, [(min(xs) - 0.3, bus[net]), (max(xs) + 0.3, bus[net])], TRACK)
 
-    # join the array's plate buses to bs and bf
-    for port, riser in (("bs", 40.3), ("bf", 83.5)):
-        x, y = array.at(port)
-        wire(top, MET1, [(x, y), (riser + 0.6, y)], 0.4)
-        via1(top, riser + 0.6, y)
-        wire(top, MET2, [(riser + 0.6, y), (riser, y)], TRACK)
-        via2(top, riser, y)
-    wire(top, MET3, [(83.5, array.at("bf")[1]), (83.5, bus["bf"])], 0.3)
-    via2(top, 83.5, bus["bf"])
-    wire(top, MET2, [(83.5, bus["bf"]), (min(spans["bf"]), bus["bf"])], TRACK)
+    # run the comparator clock over the clock inverters
+    clock_line = high.at("clk")[1]
+    wire(top, MET2, [high.at("clk"), low.at("clk")], TRACK)
+    riser(top, [clock.at("ckc")], gap_b, clock_line)
+    via2(top, gap_b, clock_line)
 
-    # run sum from the array to the C_AZ plate in met4, then down to the switches in met3
+    # run bs and bf to their lines under the array, bs from the bootstrap, the DAC and the switches
+    lows = {net: floor + y for net, y in lines.items()}
+    outside = boot.at(boot.right, 0.0)[0] + 1.1
+    riser(top, [boot.at("vout")], outside, lows["bs"])
+    riser(top, [dac.at("bot"), switch.at("bs")], plates, lows["bs"])
+    riser(top, [switch.at("bf")], plates + 7 * STEP, lows["bf"])
+    wire(top, MET3, [(outside, lows["bs"]), (plates, lows["bs"])], 0.3)
+    ends = [array.x + x for x in drops["bf"]] + [plates + 7 * STEP]
+    wire(top, MET3, [(min(ends), lows["bf"]), (max(ends), lows["bf"])], 0.3)
+
+    # run sum from the array to the C_AZ plate in met4, and from the plate down to the reset switch
     x, y = array.at("sum")
-    plate_x, plate_y = amp.at("sum")
-    wire(top, MET4, [(x, y), (plate_x, y), (plate_x, plate_y)], 1.0)
-    riser_x, riser_top = amp.at("plate")
-    start = switch.at("sum")
-    wire(top, MET3, [(riser_x, riser_top), (riser_x, start[1])], 0.5)
-    via2(top, riser_x, start[1])
-    wire(top, MET2, [start, (riser_x, start[1])], TRACK)
+    wire(top, MET4, [(x, y), (plate_x, y), amp.at("sum")], 0.5)
+    riser(top, [reset.at("sum")], plate_x, plate_y)
 
     # strap vss under each tier and join the straps on the left
-    for y, x2 in ((0.0, 106.0), (upper, amp.at(0.0, 0.0)[0])):
-        wire(top, MET1, [(-6.0, y), (x2, y)], 0.41)
-        stack(top, -6.0, y, 1, 3)
-    wire(top, MET3, [(-6.0, 0.0), (-6.0, upper)], 0.5)
+    left = high.x - comparator[2] - 1.8
+    for y, x2 in ((0.0, switch.at(switch.right + 0.6, 0.0)[0]), (upper, amp.x)):
+        wire(top, MET1, [(left, y), (x2, y)], 0.41)
+        stack(top, left, y, 1, 3)
+    wire(top, MET3, [(left, 0.0), (left, upper)], 0.5)
     x, y = array.at("vss")
     wire(top, MET2, [(x, y), (x, upper)], TRACK)
     via1(top, x, upper)
 
-    # run one vdd line between the tiers
+    # run one vdd line between the tiers and feed it from every well rail
     supply = 20.0
-    wire(top, MET2, [(-6.0, supply), (amp.at("vdd")[0] + 0.3, supply)], 0.5)
+    wire(top, MET2, [(left, supply), (amp.at("vdd")[0] + 0.3, supply)], 0.5)
     wire(top, MET1, [boot.at(-0.6, boot.rails["vdd"]), boot.at(-1.85, boot.rails["vdd"])], 0.41)
-    for block, local in ((dac, -0.3), (high, 0.0), (clock, 2.0), (low, 0.0), (switch, 4.0), (boot, -1.45)):
-        x, y = block.at(local, block.rails["vdd"])
+    wire(top, MET1, [reset.at(-0.6, reset.rails["vdd"]), reset.at(-0.85, reset.rails["vdd"])], 0.41)
+    feeds = [block.at(local, block.rails["vdd"]) for block, local in (
+        (dac, -0.3), (high, 0.0), (clock, 2.0), (low, 0.0), (switch, 4.0), (boot, -1.45), (reset, -0.6))]
+    for x, y in feeds + [amp.at("vdd")]:
         stack(top, x, y, 1, 3)
         wire(top, MET3, [(x, y), (x, supply)], 0.3)
         via2(top, x, supply)
-    x, y = amp.at("vdd")
-    stack(top, x, y, 1, 3)
-    wire(top, MET3, [(x, y), (x, supply)], 0.3)
-    via2(top, x, supply)
 
-    # label the ports, and sum and g for probing
+    # label the ports, and sum, g, bs and bf for probing
     for net in PORTS:
         label(top, MET2, net, min(spans[net]), bus[net])
-    label(top, MET2, "vdd", -5.0, supply)
-    label(top, MET1, "vss", -5.0, 0.0)
-    label(top, MET3, "sum", riser_x, (riser_top + start[1]) / 2)
+    label(top, MET2, "vdd", left + 1.0, supply)
+    label(top, MET1, "vss", left + 1.0, 0.0)
+    label(top, MET3, "sum", plate_x, (reset.at("sum")[1] + plate_y) / 2)
     label(top, MET3, "g", *amp.at("g"))
-    for net in ("bs", "bf"):
-        label(top, MET2, net, min(spans[net]), bus[net])
+    label(top, MET3, "bs", outside + 1.0, lows["bs"])
+    label(top, MET3, "bf", min(ends) + 1.0, lows["bf"])
     print("wired", len(spans), "bus lines")
 
     os.makedirs("build/layout", exist_ok=True)
