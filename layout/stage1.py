@@ -378,7 +378,8 @@ def dac_switch():
             ("xtnp", 4, 0.35, True, "vrefn", "bot", "seln_n")]
     order = ["hi", "lo", "pa", "selp", "n1", "seln", "n2", "mid", "selm", "n4", "vrefp", "selp_n", "seln_n", "n3",
              "bot", "selm_n", "vrefn", "vcm"]
-    return two_rows(cell, nmos, pmos, order, {"hi": -1, "lo": -1, "pa": -1, "bot": 1, "vrefp": -1, "vcm": -1, "vrefn": -1})
+    sides = {"hi": -1, "lo": -1, "pa": -1, "bot": 1, "vrefp": -1, "vcm": -1, "vrefn": -1}
+    return two_rows(cell, nmos, pmos, order, sides)
 
 
 def two_rows(cell, nmos, pmos, order, ports, shift=0.0):
@@ -396,6 +397,7 @@ def two_rows(cell, nmos, pmos, order, ports, shift=0.0):
     top = first + (len(order) - 1) * PITCH + 0.45 + 0.335 + ptall
     found, edge = half_row(cell, "p", top, shift, pmos, 1)
     ppins = [pin for pins in found.values() for pin in pins]
+    # round the frame edge to 10 nm, which keeps the centred tap contacts on the 5 nm grid
     right = math.ceil(max(right, edge) * 100 - 1e-6) / 100
     rails = frame(cell, -0.6, right, bottom, ntall, top, ptall)
     ends = {net: (-0.3 if side < 0 else right - 0.3) for net, side in ports.items()}
@@ -585,7 +587,7 @@ def mdac_array():
             via2(cell, *points[-1])
             drops[net].append(points[-1][0])
 
-    # merge the dummy plates; the bottom row only by narrow bridges where a drop passes under
+    # merge the dummy plates, with narrow bridges over the drops in the bottom row
     tie = (3 * across + unit + gap / 2, 0.9)
     for column, row in ring:
         x, y = column * across, row * up
@@ -708,7 +710,7 @@ def ringamp():
 
 # Stage assembly
 
-BUS = ["vin", "th_hi", "th_lo", "out", "vcm", "vrefp", "vrefn", "hi", "lo", "pa", "pa_n", "pse", "pse_n", "ps", "ps_n"]
+BUS = ["out", "vrefp", "vrefn", "vin", "th_hi", "th_lo", "vcm", "hi", "lo", "pa", "pa_n", "pse", "pse_n", "ps", "ps_n"]
 PORTS = ["vin", "out", "vrefp", "vcm", "vrefn", "th_hi", "th_lo", "ps", "ps_n", "pse", "pse_n", "pa", "pa_n",
          "hi", "lo"]
 STEP = 0.85
@@ -730,14 +732,14 @@ class Placed:
         return (self.x - x if self.mirror else self.x + x), self.y + y
 
 
-def drop(top, start, riser, bottom, net, spans):
-    """Port track end to a met3 riser at x = riser, then down to its bus line."""
+def drop(top, start, column, bottom, net, spans):
+    """Port track end to a met3 riser at x = column, then down to its bus line."""
     x, y = start
-    wire(top, MET2, [(x, y), (riser, y)], TRACK)
-    via2(top, riser, y)
-    wire(top, MET3, [(riser, y), (riser, bottom)], 0.3)
-    via2(top, riser, bottom)
-    spans.setdefault(net, []).append(riser)
+    wire(top, MET2, [(x, y), (column, y)], TRACK)
+    via2(top, column, y)
+    wire(top, MET3, [(column, y), (column, bottom)], 0.3)
+    via2(top, column, bottom)
+    spans.setdefault(net, []).append(column)
 
 
 def riser(top, starts, x, end):
@@ -753,7 +755,7 @@ def main():
     top = LAYOUT.create_cell("stage1")
     upper, floor = 24.0, 31.0
     bus = {net: -3.0 - 0.7 * n for n, net in enumerate(BUS)}
-    spans, taps = {}, []
+    spans = {}
 
     # place the comparators and their clock from the left, leaving riser gaps between them
     comparator = strongarm()
@@ -782,7 +784,8 @@ def main():
     # drop the ports to the bus below the lower tier
     for block, port, net, x in (
             (high, "inn", "th_hi", high.x - comparator[2] - 0.93),
-            (high, "inp", "vin", gap_a), (high, "outp", "hi", gap_a + STEP), (clock, "pse_n", "pse_n", gap_a + 2 * STEP),
+            (high, "inp", "vin", gap_a), (high, "outp", "hi", gap_a + STEP),
+            (clock, "pse_n", "pse_n", gap_a + 2 * STEP),
             (boot, "clk", "ps", gap_b + STEP), (boot, "vin", "vin", gap_b + 2 * STEP),
             (boot, "clk_n", "ps_n", gap_b + 3 * STEP), (low, "outp", "lo", gap_b + 4 * STEP),
             (low, "inp", "th_lo", gap_b + 5 * STEP),
@@ -790,7 +793,8 @@ def main():
                 ("vcm", "vrefn", "vrefp", "pa", "lo", "hi"), 1)),
             *((switch, port, port, plates + n * STEP) for n, port in enumerate(
                 ("out", "vcm", "ps_n", "pa_n", "pa", "ps"), 1)),
-            *((reset, port, port, reset.at(-1.53 - n * STEP, 0.0)[0]) for n, port in enumerate(("pse", "vcm", "pse_n"))),
+            *((reset, port, port, reset.at(-1.53 - n * STEP, 0.0)[0])
+              for n, port in enumerate(("pse", "vcm", "pse_n"))),
             *((amp, port, net, amp.at(amp.right, 0.0)[0] + 1.4 + STEP * n) for n, (port, net) in enumerate(
                 (("out", "out"), ("az", "pse"), ("az_n", "pse_n"), ("en", "pa"), ("en_n", "pa_n"))))):
         drop(top, block.at(port), x, bus[net], net, spans)
