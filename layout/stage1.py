@@ -537,7 +537,7 @@ def mdac_array():
     are joined in met2 where the lower one's right tab meets the upper one's left tab. Each net
     then drops in met2 through the dummy row to its own met3 line below the array (bf at -1.7,
     bs at -3.0), which the stage draws. Every top plate is reached by a single via3 near its edge,
-    because met4 over a plate adds about 0.3 fF/um2 to its bottom plate in the extraction.
+    because the extraction counts met4 over a plate as about 0.1 fF/um2 to its bottom plate.
     """
     cell = LAYOUT.create_cell("mdac_array")
     unit, across, up = 4.85, 7.0, 6.45
