@@ -768,10 +768,12 @@ def main():
 
     # place the DAC, then the MDAC switches with the bs and bf risers apart between them
     dac = Placed(top, dac_switch(), gap_c + 6 * STEP + 1.53, 0.0)
-    plates = dac.at(dac.right + 0.93, 0.0)[0]
-    switch = Placed(top, switches(), plates + 7 * STEP + 1.53, 0.0)
+    bs_riser = dac.at(dac.right + 0.93, 0.0)[0]
+    switch = Placed(top, switches(), bs_riser + 7 * STEP + 1.53, 0.0)
 
-    # place the upper tier: bootstrap over the gap beside the clock, array over the DAC, ring amplifier
+    # place the upper tier: bootstrap, capacitor array, ring amplifier and the sum switch beside C_AZ
+    # The bootstrap's ports drop through the gap beside the clock, which sets how far left it sits.
+    # The array sits 3.5 um right of the DAC, so that the bs riser lies past the array's middle bs drop.
     boot = Placed(top, bootstrap_switch(), gap_b + 3 * STEP + 2.3, upper)
     made = mdac_array()
     array = Placed(top, made[:2], dac.x + 3.5, floor)
@@ -791,7 +793,7 @@ def main():
             (low, "inp", "th_lo", gap_b + 5 * STEP),
             (low, "inn", "vin", gap_c), *((dac, port, port, gap_c + n * STEP) for n, port in enumerate(
                 ("vcm", "vrefn", "vrefp", "pa", "lo", "hi"), 1)),
-            *((switch, port, port, plates + n * STEP) for n, port in enumerate(
+            *((switch, port, port, bs_riser + n * STEP) for n, port in enumerate(
                 ("out", "vcm", "ps_n", "pa_n", "pa", "ps"), 1)),
             *((reset, port, port, reset.at(-1.53 - n * STEP, 0.0)[0])
               for n, port in enumerate(("pse", "vcm", "pse_n"))),
@@ -808,14 +810,14 @@ def main():
     via2(top, gap_b, clock_line)
 
     # run bs and bf to their lines under the array, bs from the bootstrap, the DAC and the switches
-    lows = {net: floor + y for net, y in lines.items()}
-    outside = boot.at(boot.right, 0.0)[0] + 1.1
-    riser(top, [boot.at("vout")], outside, lows["bs"])
-    riser(top, [dac.at("bot"), switch.at("bs")], plates, lows["bs"])
-    riser(top, [switch.at("bf")], plates + 7 * STEP, lows["bf"])
-    wire(top, MET3, [(outside, lows["bs"]), (plates, lows["bs"])], 0.3)
-    ends = [array.x + x for x in drops["bf"]] + [plates + 7 * STEP]
-    wire(top, MET3, [(min(ends), lows["bf"]), (max(ends), lows["bf"])], 0.3)
+    line_y = {net: floor + y for net, y in lines.items()}
+    vout_riser = boot.at(boot.right, 0.0)[0] + 1.1
+    riser(top, [boot.at("vout")], vout_riser, line_y["bs"])
+    riser(top, [dac.at("bot"), switch.at("bs")], bs_riser, line_y["bs"])
+    riser(top, [switch.at("bf")], bs_riser + 7 * STEP, line_y["bf"])
+    wire(top, MET3, [(vout_riser, line_y["bs"]), (bs_riser, line_y["bs"])], 0.3)
+    ends = [array.x + x for x in drops["bf"]] + [bs_riser + 7 * STEP]
+    wire(top, MET3, [(min(ends), line_y["bf"]), (max(ends), line_y["bf"])], 0.3)
 
     # run sum from the array to the C_AZ plate in met4, and from the plate down to the reset switch
     x, y = array.at("sum")
@@ -851,8 +853,8 @@ def main():
     label(top, MET1, "vss", left + 1.0, 0.0)
     label(top, MET3, "sum", plate_x, (reset.at("sum")[1] + plate_y) / 2)
     label(top, MET3, "g", *amp.at("g"))
-    label(top, MET3, "bs", outside + 1.0, lows["bs"])
-    label(top, MET3, "bf", min(ends) + 1.0, lows["bf"])
+    label(top, MET3, "bs", vout_riser + 1.0, line_y["bs"])
+    label(top, MET3, "bf", min(ends) + 1.0, line_y["bf"])
     print("wired", len(spans), "bus lines")
 
     os.makedirs("build/layout", exist_ok=True)
