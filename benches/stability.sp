@@ -49,6 +49,7 @@ xf1 r6 t2 fck f1 f1_n vdd 0 strongarm
 xf2 r6 t4 fck f2 f2_n vdd 0 strongarm
 xf3 r6 t6 fck f3 f3_n vdd 0 strongarm
 xcl6 r6 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcl7 r6 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 cpf1 f1 0 2f
 cpf2 f2 0 2f
 cpf3 f3 0 2f

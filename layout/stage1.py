@@ -14,6 +14,7 @@ TAP = LAYOUT.layer(65, 44)
 PSDM = LAYOUT.layer(94, 20)
 NSDM = LAYOUT.layer(93, 44)
 LVTN = LAYOUT.layer(125, 44)
+HVTP = LAYOUT.layer(78, 44)
 POLY = LAYOUT.layer(66, 20)
 POLYRES = LAYOUT.layer(66, 13)
 RPM = LAYOUT.layer(86, 20)
@@ -106,7 +107,8 @@ def mos(cell, x, y, w, l, kind, lvt=False, gate_side=-1):
     left, right = x - l / 2 - 0.145, x + l / 2 + 0.145
     rect(cell, DIFF, x - l / 2 - 0.29, y, x + l / 2 + 0.29, edge)
     if lvt:
-        rect(cell, LVTN, x - l / 2 - 0.47, y - sign * 0.18, x + l / 2 + 0.47, edge + sign * 0.18)
+        implant = HVTP if lvt == "hvt" else LVTN
+        rect(cell, implant, x - l / 2 - 0.47, y - sign * 0.18, x + l / 2 + 0.47, edge + sign * 0.18)
 
     # contact source and drain
     count = max(1, int((w - 0.25) / 0.34 + 1e-6) + 1)
@@ -624,9 +626,10 @@ def mdac_array():
 def ringamp():
     """Ring amplifier with C_AZ on its left; every size comes from the table below."""
     sizes = {"m1n": (4, 0.15), "m1p": (8, 0.15), "sazn": (0.42, 0.15), "sazp": (0.42, 0.35),
-             "m2p": (1.5, 0.15), "m2n": (0.75, 0.15), "mbp": (0.63, 0.35), "mbn": (0.63, 1.5),
+             "m2p": (1.5, 0.15), "m2n": (0.75, 0.15), "mbp": (0.63, 0.35), "mbn": (0.63, 1.0),
              "svcp": (0.42, 0.15), "svcn": (0.42, 0.15), "m3p": (4, 0.15), "m3n": (2, 0.15)}
     lvt = {"sazn", "sazp", "mbp"}
+    hvt = {"m3p"}
     finger, unit, units = 4.0, 4.85, 4
     nmos = [("m1n", "vss", "v1", "g"), ("sazn", "g", "v1", "az"), ("m2n", "vss", "vcn", "v1"),
             ("mbn", "x", "vcn", "vdd_n"), ("svcn", "vss", "vcn", "en_n"), ("m3n", "vss", "out", "vcn")]
@@ -636,14 +639,15 @@ def ringamp():
     order = ["vcn", "x", "az", "en", "en_n", "vss_p", "g", "out", "v1", "vdd_n", "az_n", "vcp"]
     cell = LAYOUT.create_cell("ringamp")
 
-    # split wide devices into equal fingers and keep 0.9 um around low-threshold ones
+    # split wide devices into equal fingers and keep 0.9 um around implanted ones
     def row(devices):
         placed = []
         for name, left, right, gate in devices:
             w, l = sizes[name]
             count = max(1, -int(-w // finger))
             for n in range(count):
-                placed.append([name, w / count, l, name in lvt, left, right, gate, 0.6])
+                implant = "hvt" if name in hvt else name in lvt
+                placed.append([name, w / count, l, implant, left, right, gate, 0.6])
         for one, other in zip(placed, placed[1:]):
             if one[3] or other[3]:
                 one[7] = 0.9

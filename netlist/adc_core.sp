@@ -16,9 +16,10 @@ xs5 r4 r5 vrefp vcm vrefn t5 t3 phi1 phi1_n phi1e phi1e_n phi2 phi2_n hi5 lo5 vd
 * stage 6 drives only the flash, so its output stage is the smallest that the kit allows
 xs6 r5 r6 vrefp vcm vrefn t5 t3 phi2 phi2_n phi2e phi2e_n phi1 phi1_n hi6 lo6 vdd vss stage3 wo=0.84
 
-* stage-6 load, one MIM unit
+* stage-6 load, two MIM units, as the next stage loads stages 3 to 5
 * With the flash alone (about 40 fF) its loop rang at ss_cold in two mismatch samples of five.
 xcl6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcl7 r6 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * flash clock from phi1e_n, as for an odd stage
 * stage 6 amplifies on phi1, so the flash decides as phi1e falls while stage 6 still drives r6

@@ -28,8 +28,7 @@ xsazp g az_n v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd
 
 * second stage
 * same ratio as the input inverter, so its trip point tracks over corners
-* 1.5 um and 0.75 um: the larger current drains vcp and vcn faster after a slew, which
-* moved the stage-1 rest point from -2.3 mV to -1.5 mV at tt
+* 1.5 um and 0.75 um: more current through the pair returns vcp and vcn faster after a slew
 xm2p vcp v1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
@@ -38,8 +37,9 @@ xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd
 * low-threshold PMOS in its own well at vcp: with neither body effect nor a high threshold,
 * vcp falls far enough that the output PMOS drives hard with 0.2 V across it at 1.7 V
 xmbp x vss vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.83 ps=1.83
-* 1.5 um: the shortest tried that leaves both output devices in weak inversion at rest at tt
-xmbn x vdd vcn vss sky130_fd_pr__nfet_01v8 w=0.63 l=1.5 ad=0.18 as=0.18 pd=1.83 ps=1.83
+* 1 um: with the high-threshold output PMOS, the dead zone no longer needs the 1.5 um that
+* left the output NMOS short of drive near 0.3 V at ss_hot
+xmbn x vdd vcn vss sky130_fd_pr__nfet_01v8 w=0.63 l=1.0 ad=0.18 as=0.18 pd=1.83 ps=1.83
 
 * output stage held off outside amplification
 xsvcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -47,6 +47,8 @@ xsvcn vcn en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * output stage
 * wo = 4 slews stage 1 by 0.6 V within 20 ns at ss_cold, and the NMOS at half width matches its pull
-xm3p out vcp vdd vdd sky130_fd_pr__pfet_01v8 w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
+* High-threshold PMOS: it stays off at rest by a wider margin, which leaves room for the shorter
+* bias NMOS, and its lower leakage halves the stage gain error at ff.
+xm3p out vcp vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wo} l=0.15 ad={0.29*wo} as={0.29*wo} pd={2*wo+0.58} ps={2*wo+0.58}
 xm3n out vcn vss vss sky130_fd_pr__nfet_01v8 w={wo/2} l=0.15 ad={0.145*wo} as={0.145*wo} pd={wo+0.58} ps={wo+0.58}
 .ends ringamp
