@@ -144,7 +144,7 @@ def measure(path):
     figures = {}
     worst = {"gain_error_pct": 0, "summing_offset_mv": 0, "rest_mv": 0, "residue_error_mv": 0,
              "recovery_mv": 0}
-    dead_zones = []
+    dead_zones, unread = [], []
     for stage in STAGES:
         name = stage[0]
         results = conversions(data, threshold, stage)
@@ -164,15 +164,22 @@ def measure(path):
 
         # Fit the residue error against the ideal residue
         gain, offset = fit([(r["ideal"] - r["vcm"], r["error"]) for r in used])
-        width, rest = dead_zone(data, stage, results[TEST], results[QUIET])
         figures[f"{name}_gain_error_pct"] = 100 * gain
         figures[f"{name}_offset_mv"] = 1000 * offset
-        figures[f"{name}_rest_mv"] = rest
-        figures[f"{name}_deadzone_mv"] = width
-        dead_zones.append(width)
+
+        # Leave out the dead zone of a loop that the test could not read, so that its rows fail
+        try:
+            width, rest = dead_zone(data, stage, results[TEST], results[QUIET])
+        except InputError as error:
+            print(f"stage_figures: no dead zone or rest point: {error}")
+            unread.append(name)
+        else:
+            figures[f"{name}_rest_mv"] = rest
+            figures[f"{name}_deadzone_mv"] = width
+            dead_zones.append(width)
+            worst["rest_mv"] = max(worst["rest_mv"], abs(rest))
         worst["gain_error_pct"] = max(worst["gain_error_pct"], 100 * abs(gain))
         worst["summing_offset_mv"] = max(worst["summing_offset_mv"], 1000 * abs(offset) / NOISE_GAIN)
-        worst["rest_mv"] = max(worst["rest_mv"], abs(rest))
 
         # Compare each repeat with the conversion that it repeats
         for repeat, original in REPEATS.items():
@@ -184,8 +191,11 @@ def measure(path):
             worst["recovery_mv"] = max(worst["recovery_mv"], change)
 
     figures.update(worst)
-    figures["deadzone_min_mv"] = min(dead_zones)
-    figures["deadzone_max_mv"] = max(dead_zones)
+    if unread:
+        del figures["rest_mv"]
+    else:
+        figures["deadzone_min_mv"] = min(dead_zones)
+        figures["deadzone_max_mv"] = max(dead_zones)
     return figures
 
 

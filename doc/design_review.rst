@@ -122,3 +122,128 @@ Second review of the plan
      - The stability bench runs stage 2 loaded by stage 3, and ringing_mv is the largest
        of the stage-1, stage-2 and stage-6 loops.
      - Row stability
+
+Review of the first cut
+-----------------------
+
+The first cut that converted was reviewed with its netlists, its settling waveforms at
+ss_hot, a sweep of each ring amplifier's rest point and the mismatch rows run on it. The
+crossed corners of case C5 were run once on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - The auto-zero stores only the input inverter's trip point, so the loop rests
+       -1.75 mV (sigma 2.29 mV) from its auto-zero level at ss_hot, and every staircase
+       code reads one low at both ss corners.
+     - Serious
+     - Three changes of design were tried (attempts record): higher first-stage gain,
+       auto-zero around the whole amplifier, auto-zero of the second stage. Each removed
+       the offset and broke stability. The kept design moves the rest point with a wider
+       second stage and a high-threshold output PMOS, and the stage deck prints it for
+       every stage. The offset target of 0.5 mV at the summing node is not met.
+     - Stage deck (stage*_rest_mv, summing_offset_mv); project row stage_offset (pending);
+       rows staircase and staircase_mismatch
+   * - C2
+     - Settling at ss_hot is a slow tail with an 18 ns time constant, 3.2 mV at 40 ns.
+     - Serious
+     - The tail is the output NMOS in weak inversion near 0.3 V. A high-threshold output
+       PMOS keeps the dead zone with a 1 um bias NMOS instead of 1.5 um, so vcn rises
+       further, and the wider second stage returns vcp and vcn sooner. The schematic
+       settles to 0.82 mV at ss_hot.
+     - Rows settling, settling_mismatch, stage1 settling (stage1 configuration)
+   * - C3
+     - No figure holds a residue against its ideal value; a -0.5 % gain error at ff_cold
+       passed every row.
+     - Serious
+     - The stage deck prints each stage's gain error, offset, rest point and dead zone
+       against 2 VIN - VDAC, with 0.300 V and 1.500 V among its inputs. The high-threshold
+       output PMOS halves the gain error at ff.
+     - Stage deck; project rows stage_gain_error and stage_offset
+   * - C4
+     - Under mismatch at ss_cold the stage-6 loop rings (5.9 mV and 13.7 mV).
+     - Serious
+     - Stage 6 is loaded with two MIM units like stages 3 to 5, which cured stage 6 in
+       the samples run. One sample still leaves stage 2 without a dead zone.
+     - Row stability_mismatch (pending)
+   * - C5
+     - Off the locked corners the staircase reads 2 LSB (ff and sf at 85 C and 1.7 V), and
+       the dead zone closes at fs, 0 C and 1.9 V.
+     - Serious
+     - ``make crossed`` runs the short benches at fourteen crossings and records them in
+       the crossed-corner record. Crossings that miss are kept as rows of
+       ``signoff/crossed.toml``.
+     - Crossed-corner record; configuration crossed
+   * - C6
+     - The ring amplifier's inner nodes carry no wire loads, and the plate of C_AZ on g was
+       not chosen.
+     - Minor
+     - The inner nodes are ports with estimated loads in the schematic stages. The top
+       plate of C_AZ faces g, with the reason in the netlist. Stage 1 carries its
+       extracted capacitances.
+     - Every bench; LVS of stage 1
+   * - C7
+     - No bench drives a residue to the ends of the range.
+     - Minor
+     - The settling bench and the stage deck include 0.300 V and 1.500 V.
+     - Settling bench; stage deck
+   * - C8
+     - Documents disagree with the results.
+     - Minor
+     - The README, the datasheet and the ring amplifier's note follow the last whole run.
+     - This record and the README
+   * - C9
+     - Power is stated at tt only, while it is 1.80 mW at ff_cold.
+     - Minor
+     - The datasheet states power at every locked corner, from the staircase runs.
+     - Datasheet
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - Auto-zero around the whole amplifier oscillates while sampling.
+     - Serious
+     - Confirmed here: 250 mV at 4.5 ns at tt, also with four MIM units on the output
+       while sampling. Not used.
+     - Attempts record (rows b and b2); design-failure note
+   * - D2
+     - The drawn stage 1 fails LVS on ideal capacitors inside shared cells.
+     - Serious
+     - The ring amplifier's inner nodes are ports, and the estimated loads sit in the
+       schematic stages 2 and 3. Stage 1 and the bootstrap switch hold no ideal element.
+     - LVS of stage 1
+   * - D3
+     - The dead zone is measured on separate amplifier instances.
+     - Minor
+     - The stage deck takes each stage's rest point and dead zone from its own loop, with
+       a charge ramp into its summing node. The stability bench no longer holds separate
+       instances.
+     - Stage deck and its post script's tests
+   * - D4
+     - Capacitor mismatch alone breaks the 0.2 % gain line.
+     - Wrong
+     - The kit's MIM unit mismatch is 0.097 %, so no change; the model is to carry it.
+     - None needed
+   * - D5
+     - CI time overruns the budget.
+     - Minor
+     - Crossed rows use the short benches only, faults aim at the stability row and at
+       LVS, and the CPU-time record follows the measured runs.
+     - CPU-time record

@@ -11,7 +11,7 @@ where a self-biased ring amplifier would use a large bias resistor.
 
                         vdd                    vdd                vdd
                          |                      |                  |
-              C_AZ     M1P                    M2P ---- vcp ------ M3P
+              C_AZ     M1P                    M2P ---- vcp ------ M3P (high Vt)
    sum ---||--- g ---+--|>o--+-- v1 ---+--------|        |          |
                      |       |         |     MBP (gate vss)        +---- out
                      +--az---+         |        x                  |
@@ -33,9 +33,19 @@ az     in        high: input inverter shorted, its trip point stored on C_AZ
 az_n   in        complement of az
 en     in        high: output stage enabled (amplification)
 en_n   in        complement of en
+g      inner     input inverter gate, top plate of C_AZ
+v1     inner     input inverter output
+vcp    inner     gate of the output PMOS, well of MBP
+vcn    inner     gate of the output NMOS
+x      inner     middle of the bias pair
 vdd    supply    1.7 V to 1.9 V
 vss    supply    ground
 ====== ========= ===========================================================
+
+The inner nodes are ports so that the schematic stages 2 to 6 can carry their estimated wire
+loads (3 fF on g, 2 fF on v1, 2.5 fF on vcp, 1.5 fF on vcn and 1 fF on x) outside the cell.
+Stage 1 is drawn, so its amplifier carries the extracted capacitances instead, and the
+shared cell stays free of ideal elements for LVS.
 
 Parameters ``wi`` and ``wo`` scale the input inverter (NMOS width in um, PMOS twice that)
 and the output stage (PMOS width in um, NMOS half that).
@@ -74,29 +84,38 @@ Sizes
 ================================ ============ =============================================
 Device                           W / L (um)   Reason
 ================================ ============ =============================================
-M1N, M1P                         wi, 2 wi /   minimum length keeps v1 fast. A gain of about
-                                 0.15         10 is traded for stability at ss_cold
+M1N, M1P                         wi, 2 wi /   minimum length keeps v1 fast. At 0.35 um the
+                                 0.15         gain rose from about 10 to 75, but the loop
+                                              relaxation-oscillated
 az switch (LVT pair)             0.42 / 0.15, the trip point sits mid-rail, where a 1.8 V
                                  0.42 / 0.35  pair hardly conducts at ss_cold
-M2P, M2N                         1, 0.5 /     same ratio as the input inverter, so the two
-                                 0.15         trip points track
-MBP (LVT, own well at vcp)       0.42 / 0.35  vcp can fall far enough to drive M3P hard near
+M2P, M2N                         1.5, 0.75 /  same ratio as the input inverter, so the two
+                                 0.15         trip points track. The current returns vcp
+                                              and vcn quickly after a slew
+MBP (LVT, own well at vcp)       0.63 / 0.35  vcp can fall far enough to drive M3P hard near
                                               the top of the range at 1.7 V
-MBN                              0.42 / 1.5   the shortest tried that leaves both output
-                                              devices in weak inversion at rest at tt
-M3P, M3N                         wo, wo/2 /   stage 1 slews 0.6 V in under 20 ns at tt
-                                 0.15
-C_AZ                             4 units      auto-zero kT/C of 157 uV at 85 C
+MBN                              0.63 / 1     with the high-threshold M3P, a shorter MBN
+                                              keeps the dead zone and lets vcn drive M3N
+                                              near 0.3 V at ss_hot
+M3P (high threshold)             wo / 0.15    stays off at rest by a wider margin, and its
+                                              lower leakage halves the gain error at ff
+M3N                              wo/2 / 0.15  stage 1 slews 0.6 V in under 20 ns
+C_AZ                             4 units      auto-zero kT/C of 157 uV at 85 C. Its top
+                                              plate faces g, so the plate's capacitance to
+                                              the substrate loads sum, not the gain node
 ================================ ============ =============================================
 
-Dead zone
----------
+Dead zone and rest point
+------------------------
 
-The stability bench measures the dead zone of each amplifier with its summing node swept
-at 10 uV/ns through VCM after an auto-zero, and the output held at 0.9 V. The dead zone is
-the span of the summing node over which the net output current is too small to move the
-stage's own load by 1 mV in 20 ns: 15 nA for stage 1 (300 fF), 7.5 nA for stage 2
-(150 fF) and 2 nA for stage 6 (40 fF). The results are in the datasheet.
+The stage deck measures each stage's dead zone and rest point in its own loop. In its last
+conversion the loop has come to rest, and a bench current source pushes charge into the
+summing node and pulls it back, so that the node would ramp at about 50 uV/ns: up for 10 ns,
+down for 20 ns and up again. While the loop is inside its dead zone the summing node follows
+the ramp. Once the loop answers, the output moves and holds the node. The dead zone is the
+span of the summing node over the ramp, read against the same instants of a repeat of the
+conversion without the ramp. The rest point is the gate's level at the end of that repeat
+less its level at the end of auto-zero.
 
 Known limits of this cut
 ------------------------

@@ -224,15 +224,26 @@ class StageFiguresTest(ScriptCase):
         self.assertAlmostEqual(figures["stage1_rest_mv"], -0.4, places=4)
         self.assertAlmostEqual(figures["rest_mv"], 0.4, places=4)
 
+    def unread_stage3(self, result):
+        """A run whose dead-zone test of stage 3 had no answer: every other figure is printed,
+        and those that need stage 3's dead zone or rest point are left out."""
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("no dead zone or rest point: stage3: the dead-zone test", result.stdout)
+        printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        left_out = {"stage3_rest_mv", "stage3_deadzone_mv", "rest_mv", "deadzone_min_mv",
+                    "deadzone_max_mv"}
+        self.assertEqual(sorted(printed), sorted(set(self.figure_names) - left_out))
+        self.assertAlmostEqual(float(printed["stage3_gain_error_pct"]), 100 * GAINS[2], places=4)
+
     def test_creep_is_not_a_response(self):
         figures = self.figures_of(creep=2.0)
         self.assertAlmostEqual(figures["stage3_deadzone_mv"], 0.6, places=4)
         stage_record(self.path, stuck=2, creep=2.0)
-        self.assert_fails(self.run_script(), "stage3: the dead-zone test")
+        self.unread_stage3(self.run_script())
 
     def test_dead_zone_test_without_response(self):
         stage_record(self.path, stuck=2)
-        self.assert_fails(self.run_script(), "stage3: the dead-zone test")
+        self.unread_stage3(self.run_script())
 
     def test_too_few_conversions(self):
         stage_record(self.path, stop=8 * PERIOD)
