@@ -52,12 +52,20 @@ test-scripts:
 	$(PYTHON) -m unittest discover -s tests -v
 
 signoff: rtl layout
+	@# run the configurations side by side, the converter's on most of the cores
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		name=$$(basename $$config .toml); \
+		jobs=2; [ "$$name" = thrush_ring ] && jobs=7; \
+		( $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
+		  echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:

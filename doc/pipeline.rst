@@ -58,10 +58,13 @@ stages sample on phi1 and even stages on phi2. The flash compares the stage-6 re
 0.6 V, 0.9 V and 1.2 V. It is clocked like an odd stage, from ``phi1e_n`` through two
 inverters, because stage 6 amplifies on phi1.
 
-Wire loads are estimated in the netlists: 40 fF on each phase, reference and shared
-threshold line (about 300 um of metal 2 past six stages), 15 fF on each stage output,
-and 5 fF to 8 fF on the summing node and the bottom plates, which also stands for the
-plate-to-substrate capacitance that the kit's MIM model leaves out.
+Stage 1 is drawn (``layout/stage1.py``) and every bench that holds it simulates its
+extraction, so its netlist carries no estimated load. Stages 2 to 6 stay schematic and carry
+estimated wire loads: 15 fF on each stage output, 9 fF on the summing node (with the bottom
+plate of C_AZ), 8 fF on each bottom-plate net, and loads on the ring amplifier's inner nodes.
+The core carries 40 fF on each phase, reference and shared threshold line (about 300 um of
+metal 2 past six stages). Stage 6 drives two MIM units besides the flash, so its loop sees
+the load of stages 3 to 5.
 
 Changes from the plan
 ---------------------
@@ -80,4 +83,9 @@ one amplifier size                              ``wi`` and ``wo`` scale with the
                                                 ngspice ignores ``m`` on a subcircuit here
 output floats while sampling                    reset to VCM while sampling
 MDAC switches of 1.8 V devices                  low-threshold pairs (see the design failures)
+``ringamp`` inner nodes inside the cell          g, v1, vcp, vcn and x are ports, so the
+                                                schematic stages carry their wire loads and the
+                                                drawn stage 1 holds no ideal element
+stage 6 drives the flash alone                  two MIM units on its output, against ringing
+                                                under mismatch at ss_cold
 =============================================== ==============================================

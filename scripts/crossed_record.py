@@ -2,9 +2,11 @@
 # Crossed-corner record
 
 import argparse
+import datetime
 import os
 import re
 import sys
+import textwrap
 import tomllib
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -86,13 +88,14 @@ def verdict(value, low, high):
 
 
 def write(path, run, corners, rows, benches, values, failures):
-    lines = ["Crossed corners", "===============", "",
-             "This file is written by ``scripts/crossed_record.py`` from the run that "
-             "``make crossed`` makes, which simulates the schematic with stage 1 extracted. "
-             "Each short bench runs once at each crossing, without mismatch. A row is "
-             "marked missed where its figure lies outside the limit of the row of the same "
-             "name in ``signoff/thrush_ring.toml``.", "",
-             f"Run folder: ``{run}``.", ""]
+    made = datetime.date.fromtimestamp(os.path.getmtime(os.path.join(run, "spec")))
+    intro = ("This file is written by ``scripts/crossed_record.py`` from the run of "
+             f"``make crossed`` of {made.isoformat()}, which simulates stage 1 extracted and "
+             "the other blocks from their schematics. Each short bench runs once at each "
+             "crossing, without mismatch. A row is marked missed where its figure lies outside "
+             "the limit of the row of the same name in ``signoff/thrush_ring.toml``, and "
+             "failed where the bench printed no figure.")
+    lines = ["Crossed corners", "===============", ""] + textwrap.wrap(intro, 92) + [""]
     misses = []
     for name, figure, low, high in rows:
         if figure.split(".")[0] not in benches:

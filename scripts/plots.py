@@ -45,22 +45,22 @@ def staircase(run, out):
     axes.set_ylim(-2.5, 2.5)
     axes.set_xticks(range(0, 20, 2))
     axes.legend(fontsize=7, ncol=5, loc="upper center")
-    axes.set_title("Converter staircase, schematic", fontsize=9)
+    axes.set_title("Converter staircase, stage 1 extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "staircase.png"), dpi=80)
     print(f"plots: wrote {os.path.join(out, 'staircase.png')}")
 
 
 def settling(run, out):
-    path = os.path.join(run, "spec", "settling", "tt", "settling.txt")
+    path = os.path.join(run, "spec", "settling", "ss_hot", "settling.txt")
     data = read_wrdata(path, ["r1", "phi2", "phi2e", "vdd"])
     half = data["vdd"][0] / 2
     starts, _ = crossings(data["time"], data["phi2"], half)
     _, samples = crossings(data["time"], data["phi2e"], EDGE_START * 2 * half)
     figure, axes = plt.subplots(figsize=(6, 3))
 
-    # Plot conversions 2 to 5 against their final value
-    for number in range(2, 6):
+    # Plot conversions 2 to 7 against their final value
+    for number in range(2, 8):
         start = starts[number - 1]
         stop = next(moment for moment in samples if moment > start)
         first = bisect.bisect_left(data["time"], start)
@@ -76,7 +76,7 @@ def settling(run, out):
     axes.set_ylabel("residue - final (mV)")
     axes.set_ylim(-5, 5)
     axes.legend(fontsize=7)
-    axes.set_title("Stage-1 residue at tt, schematic", fontsize=9)
+    axes.set_title("Stage-1 residue at ss_hot, stage 1 extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "settling.png"), dpi=80)
     print(f"plots: wrote {os.path.join(out, 'settling.png')}")
