@@ -50,14 +50,25 @@ and 0 C. The noise row runs at 85 C at each of its corners. The datasheet
 The project needs `signoff`, the sign-off command installed on the design machines (read
 `signoff help`). Only a run that ends in SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
-It also needs ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13, the SKY130
-kit under `$PDK_ROOT`, GNU make and Python 3.
+It also needs ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, Magic and Netgen
+(which `signoff` runs for DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT`, GNU make
+and Python 3.11 or later with the `klayout` module, which draws the stage-1 layout.
+`make plots` and `make layout-plot` also need matplotlib and the `klayout` command.
 
 ## Commands
 
 Run the converter's staircase at the typical corner:
 
     make staircase
+
+Draw stage 1 into `build/layout/stage1.gds`:
+
+    make layout
+
+Run the short benches once at the fourteen crossed corners and write their record into
+`doc/crossed.rst` (about 150 CPU-minutes, outside CI):
+
+    make crossed
 
 Run the tests (the measurement scripts' tests, the logic self-check, and `signoff run` on
 each configuration, followed by the open items):
@@ -71,8 +82,10 @@ each configuration, followed by the open items):
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block |
+| `layout/` | klayout.db script that draws stage 1 |
 | `rtl/` | correction logic and its d_cosim wrapper |
 | `benches/` | ngspice decks of the rows and their post scripts |
-| `signoff/` | configuration, the locked limits and the open items |
-| `tests/` | tests of the post scripts and the logic self-check; `tests/cases/` holds their inputs |
+| `signoff/` | configurations (the converter, the drawn stage 1, the crossed corners), the locked limits and the open items |
+| `scripts/` | datasheet plots, the layout picture and the crossed-corner record |
+| `tests/` | tests of the post scripts and the logic self-check; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `doc/` | datasheet, design notes, design review, design failures, attempts and CPU time |
