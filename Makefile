@@ -35,7 +35,8 @@ CROSSINGS = $(shell $(PYTHON) -c "import tomllib; print(','.join(corner['name'] 
 CROSSED_BENCHES = stage settling stability clock_check bootstrap_check strongarm_timing
 
 crossed: rtl layout
-	$(SIGNOFF) sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed -j 6
+	@# the sim exits non-zero when a crossing misses; the record keeps the misses
+	-$(SIGNOFF) sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed -j 6
 	$(PYTHON) scripts/crossed_record.py --run build/crossed
 
 # converter staircase at the typical corner
@@ -52,11 +53,11 @@ test-scripts:
 	$(PYTHON) -m unittest discover -s tests -v
 
 signoff: rtl layout
-	@# run the configurations side by side, the converter's on most of the cores
+	@# run the configurations side by side: the converter on seven cores, the others on one each
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		jobs=2; [ "$$name" = thrush_ring ] && jobs=7; \
+		jobs=1; [ "$$name" = thrush_ring ] && jobs=7; \
 		( $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
 		  echo $$? > build/logs/$$name.status ) & \
 	done; wait

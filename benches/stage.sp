@@ -90,8 +90,9 @@ save v(vin) v(r1) v(r2) v(r3) v(r6) v(phi1) v(phi2) v(phi1e) v(phi2e) v(vdd)
 + v(hi1) v(lo1) v(hi2) v(lo2) v(hi3) v(lo3) v(hi6) v(lo6) v(vrefp) v(vcm) v(vrefn)
 + v(xs1.g) v(xs2.g) v(xs3.g) v(xs6.g) v(xs1.sum) v(xs2.sum) v(xs3.sum) v(xs6.sum)
 * the analysis runs here, so that batch mode does not run it a second time
-* A 0.2 ns step halves the run time; it moved stage offsets by up to 0.3 mV against 0.1 ns.
-tran 0.2n $&tstop
+* The step is held under 0.1 ns: held under 0.2 ns, the stage-2 and stage-3 comparators
+* decided wrongly at ff_cold, 130 mV and 420 mV past their threshold.
+tran 0.1n $&tstop
 
 * waveforms for the post script, on the simulator's own time points
 set wr_singlescale

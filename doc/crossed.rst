@@ -69,46 +69,46 @@ stage_gain_error (stage.gain_error_pct, at most 0.2)
      - Value
      - Result
    * - ss_cold_high
-     - 0.05743
+     - 0.09747
      - met
    * - ff_hot_low
-     - 0.6688
+     - 0.69
      - missed
    * - tt_rc_high
-     - 0.1222
+     - 0.125
      - met
    * - tt_rc_low
-     - 0.1365
+     - 0.1376
      - met
    * - ss_rc_low
-     - 0.08473
+     - 0.08766
      - met
    * - ff_rc_high
-     - 0.2673
+     - 0.2602
      - missed
    * - sf_hot_low
-     - 0.1379
+     - 0.1819
      - met
    * - sf_cold_high
-     - 0.1662
-     - met
+     - 0.4327
+     - missed
    * - sf_cold_low
-     - 0.3007
+     - 0.3704
      - missed
    * - sf_hot_high
-     - 0.1977
-     - met
+     - 0.3251
+     - missed
    * - fs_hot_low
-     - 1.679
+     - 1.632
      - missed
    * - fs_cold_high
-     - 0.2845
+     - 0.2488
      - missed
    * - fs_cold_low
-     - 0.5032
+     - 0.4853
      - missed
    * - fs_hot_high
-     - 1.109
+     - 1.022
      - missed
 
 stage_offset (stage.summing_offset_mv, at most 0.5)
@@ -121,46 +121,46 @@ stage_offset (stage.summing_offset_mv, at most 0.5)
      - Value
      - Result
    * - ss_cold_high
-     - 1.387
+     - 1.496
      - missed
    * - ff_hot_low
-     - 4.902
+     - 4.827
      - missed
    * - tt_rc_high
-     - 2.37
+     - 2.482
      - missed
    * - tt_rc_low
-     - 2.41
+     - 2.519
      - missed
    * - ss_rc_low
-     - 2.199
+     - 2.158
      - missed
    * - ff_rc_high
-     - 3.908
+     - 3.729
      - missed
    * - sf_hot_low
-     - 3.187
+     - 3.533
      - missed
    * - sf_cold_high
-     - 5.805
+     - 5.817
      - missed
    * - sf_cold_low
-     - 4.434
+     - 4.721
      - missed
    * - sf_hot_high
-     - 4.391
+     - 4.261
      - missed
    * - fs_hot_low
-     - 7.596
+     - 7.434
      - missed
    * - fs_cold_high
-     - 6.774
+     - 6.778
      - missed
    * - fs_cold_low
-     - 6.717
+     - 6.765
      - missed
    * - fs_hot_high
-     - 7.008
+     - 7.112
      - missed
 
 stage_deadzone (stage.deadzone_max_mv, at most 1)
@@ -173,34 +173,34 @@ stage_deadzone (stage.deadzone_max_mv, at most 1)
      - Value
      - Result
    * - ss_cold_high
-     - 0.247
+     - 0.5002
      - met
    * - ff_hot_low
-     - 0.6854
+     - 0.6038
      - met
    * - tt_rc_high
-     - 0.2199
+     - 0.2109
      - met
    * - tt_rc_low
-     - 4.015
-     - missed
+     - 0.2449
+     - met
    * - ss_rc_low
      - 
      - failed: figure not printed
    * - ff_rc_high
-     - 0.2597
+     - 0.2596
      - met
    * - sf_hot_low
-     - 0.261
+     - 0.2608
      - met
    * - sf_cold_high
-     - 0.5028
+     - 0.4451
      - met
    * - sf_cold_low
-     - 1.998
-     - missed
+     - 0.3794
+     - met
    * - sf_hot_high
-     - 0.4835
+     - 0.4122
      - met
    * - fs_hot_low
      - 
@@ -225,46 +225,46 @@ stage_recovery (stage.recovery_mv, at most 0.5)
      - Value
      - Result
    * - ss_cold_high
-     - 0.02095
+     - 0.4451
      - met
    * - ff_hot_low
-     - 6.179
+     - 6.647
      - missed
    * - tt_rc_high
-     - 0.1219
+     - 0.342
      - met
    * - tt_rc_low
-     - 0.1808
+     - 0.11
      - met
    * - ss_rc_low
-     - 0.1355
+     - 0.1362
      - met
    * - ff_rc_high
-     - 2.694
-     - missed
+     - 0.3181
+     - met
    * - sf_hot_low
-     - 0.05808
+     - 0.08882
      - met
    * - sf_cold_high
-     - 0.1613
+     - 0.1847
      - met
    * - sf_cold_low
-     - 0.4179
+     - 0.2827
      - met
    * - sf_hot_high
-     - 0.02639
+     - 0.01069
      - met
    * - fs_hot_low
-     - 16.47
+     - 17.08
      - missed
    * - fs_cold_high
-     - 1.648
+     - 1.681
      - missed
    * - fs_cold_low
-     - 3.418
+     - 3.282
      - missed
    * - fs_hot_high
-     - 12.9
+     - 12.6
      - missed
 
 clock_gap (clock_check.gap_ns, at least 1.5 and at most 4)
@@ -845,40 +845,39 @@ Misses
 - residue_spread at ff_hot_low: missed 7.475
 - residue_spread at fs_hot_low: missed 9.848
 - residue_spread at fs_hot_high: missed 7.656
-- stage_gain_error at ff_hot_low: missed 0.6688
-- stage_gain_error at ff_rc_high: missed 0.2673
-- stage_gain_error at sf_cold_low: missed 0.3007
-- stage_gain_error at fs_hot_low: missed 1.679
-- stage_gain_error at fs_cold_high: missed 0.2845
-- stage_gain_error at fs_cold_low: missed 0.5032
-- stage_gain_error at fs_hot_high: missed 1.109
-- stage_offset at ss_cold_high: missed 1.387
-- stage_offset at ff_hot_low: missed 4.902
-- stage_offset at tt_rc_high: missed 2.37
-- stage_offset at tt_rc_low: missed 2.41
-- stage_offset at ss_rc_low: missed 2.199
-- stage_offset at ff_rc_high: missed 3.908
-- stage_offset at sf_hot_low: missed 3.187
-- stage_offset at sf_cold_high: missed 5.805
-- stage_offset at sf_cold_low: missed 4.434
-- stage_offset at sf_hot_high: missed 4.391
-- stage_offset at fs_hot_low: missed 7.596
-- stage_offset at fs_cold_high: missed 6.774
-- stage_offset at fs_cold_low: missed 6.717
-- stage_offset at fs_hot_high: missed 7.008
-- stage_deadzone at tt_rc_low: missed 4.015
+- stage_gain_error at ff_hot_low: missed 0.69
+- stage_gain_error at ff_rc_high: missed 0.2602
+- stage_gain_error at sf_cold_high: missed 0.4327
+- stage_gain_error at sf_cold_low: missed 0.3704
+- stage_gain_error at sf_hot_high: missed 0.3251
+- stage_gain_error at fs_hot_low: missed 1.632
+- stage_gain_error at fs_cold_high: missed 0.2488
+- stage_gain_error at fs_cold_low: missed 0.4853
+- stage_gain_error at fs_hot_high: missed 1.022
+- stage_offset at ss_cold_high: missed 1.496
+- stage_offset at ff_hot_low: missed 4.827
+- stage_offset at tt_rc_high: missed 2.482
+- stage_offset at tt_rc_low: missed 2.519
+- stage_offset at ss_rc_low: missed 2.158
+- stage_offset at ff_rc_high: missed 3.729
+- stage_offset at sf_hot_low: missed 3.533
+- stage_offset at sf_cold_high: missed 5.817
+- stage_offset at sf_cold_low: missed 4.721
+- stage_offset at sf_hot_high: missed 4.261
+- stage_offset at fs_hot_low: missed 7.434
+- stage_offset at fs_cold_high: missed 6.778
+- stage_offset at fs_cold_low: missed 6.765
+- stage_offset at fs_hot_high: missed 7.112
 - stage_deadzone at ss_rc_low: failed: figure not printed
-- stage_deadzone at sf_cold_low: missed 1.998
 - stage_deadzone at fs_hot_low: failed: figure not printed
 - stage_deadzone at fs_cold_high: failed: figure not printed
 - stage_deadzone at fs_cold_low: failed: figure not printed
 - stage_deadzone at fs_hot_high: failed: figure not printed
-- stage_recovery at ff_hot_low: missed 6.179
-- stage_recovery at ff_rc_high: missed 2.694
-- stage_recovery at fs_hot_low: missed 16.47
-- stage_recovery at fs_cold_high: missed 1.648
-- stage_recovery at fs_cold_low: missed 3.418
-- stage_recovery at fs_hot_high: missed 12.9
+- stage_recovery at ff_hot_low: missed 6.647
+- stage_recovery at fs_hot_low: missed 17.08
+- stage_recovery at fs_cold_high: missed 1.681
+- stage_recovery at fs_cold_low: missed 3.282
+- stage_recovery at fs_hot_high: missed 12.6
 - settling at sf_cold_high: missed 2.883
 - settling at sf_cold_low: missed 6.87
 - settling at fs_hot_low: missed 8.906

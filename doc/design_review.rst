@@ -148,7 +148,9 @@ crossed corners of case C5 were run once on a copy.
        auto-zero around the whole amplifier, auto-zero of the second stage. Each removed
        the offset and broke stability. The kept design moves the rest point with a wider
        second stage and a high-threshold output PMOS, and the stage deck prints it for
-       every stage. The offset target of 0.5 mV at the summing node is not met.
+       every stage. The offset target of 0.5 mV at the summing node is not met (1.5 mV to
+       3.9 mV), and every staircase code still reads one low at tt, ss_hot and ff_cold,
+       exact at ss_cold.
      - Stage deck (stage*_rest_mv, summing_offset_mv); project row stage_offset (pending);
        rows staircase and staircase_mismatch
    * - C2

@@ -246,31 +246,20 @@ The last command writes ``build/extracted/stage1.spice``, the netlist with
 wiring capacitance that the benches simulate. The couplings and loads above
 are read from its C lines.
 
-The settling bench of ``signoff/thrush_ring.toml`` simulates the extracted
-stage 1 with the other blocks from their schematics. You can run it at the
+Every bench of ``signoff/thrush_ring.toml`` that holds stage 1 (staircase, settling,
+stage, stability, noise and start-up, with their mismatch rows) simulates the extracted
+stage 1, with the other blocks from their schematics. You can run one of them at the
 typical corner with:
 
 .. code-block:: text
 
    signoff sim signoff/thrush_ring.toml settling --corner tt --samples 0 -j 1
 
-Its ``post.log`` gives, for the floorplan before and the one above:
-
-==========  =======  ==============  ==============  ================  ================
-Conversion  Input    Residue error,  Residue error,  40 ns error,      40 ns error,
-            (V)      before (mV)     now (mV)        before (mV)       now (mV)
-==========  =======  ==============  ==============  ================  ================
-2           0.31     -5.48           -0.85           0.537             0.039
-3           1.49     -7.46           -3.60           0.217             0.019
-4           1.06     -7.40           -3.24           0.154             0.006
-5           0.74     -7.56           -3.02           0.210             0.001
-6           0.30     -5.42           -0.76           0.569             0.020
-7           1.50     -7.72           -3.67           0.008             0.019
-==========  =======  ==============  ==============  ================  ================
-
-The settling figure (``error_mv``) fell from 0.569 mV to 0.039 mV, and the
-residue spread (``spread_mv``) is 2.91 mV against 2.30 mV before. For the
-schematic, ``doc/datasheet.rst`` gives 0.04 mV and 2.13 mV at this corner.
+``signoff/stage1.toml`` also runs stage 1 alone, extracted, with the sampling network of
+stage 2 as its load (``benches/stage1_settling.sp``). In the whole run of that
+configuration made by ``make test`` on 2026-12-20 its residue error 40 ns into amplification
+was 0.14 mV at tt, 0.64 mV at ss_hot and 0.16 mV at ff_cold, against 1.2 mV. The extracted
+figures of the whole converter stand beside the schematic ones in the datasheet.
 
 ======================================  =========================================
 Check                                   Result
@@ -278,10 +267,9 @@ Check                                   Result
 DRC, kit KLayout deck                   no errors
 DRC, Magic full rules                   no errors, including tap distance
 LVS (Magic and netgen)                  match, 101 transistors, sizes within 1 %
-Settling bench, extracted, tt           0.039 mV at 40 ns, spread 2.91 mV
+Stage 1 alone, extracted                0.14 mV to 0.64 mV at 40 ns, met
 ======================================  =========================================
 
-The whole run ``signoff run signoff/thrush_ring.toml`` was not repeated for
-this floorplan, and the settling bench was run only at the typical corner.
-Density, antenna rules, mismatch and wire resistance (``parasitics = "c"``)
-were not checked.
+Density, antenna rules and wire resistance (``parasitics = "c"``) were not checked.
+Mismatch was simulated on the extracted stage 1 only through the mismatch rows of the
+converter.

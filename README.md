@@ -21,29 +21,84 @@ redundant stage codes. Every analog block is hand-written SPICE on the kit's 1.8
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no
-layout yet), from the whole run `signoff run signoff/thrush_ring.toml` of 2026-12-19 on
-the committed design, which ended SIGNOFF OPEN. The run that `.ci/run` made on a fresh
-clone gave the same figures. Rows in bold are not met and stand in `signoff/pending`.
+The table below is from the whole run `signoff run signoff/thrush_ring.toml` that `make test`
+made on 2026-12-20 on the committed design. That run ended SIGNOFF OPEN. It was printed by
+`scripts/results_table.py --config signoff/thrush_ring.toml --run build/signoff/thrush_ring`.
+A figure marked x comes from a bench that holds the extracted stage 1, with stages 2 to 6 and
+the other blocks from their schematics. A figure marked s comes from the schematics alone.
+Rows in bold miss their limit or have no figure, and each stands in `signoff/pending` with
+its reason.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| staircase_typical, worst code error | at most 1 LSB | 1 | | | |
-| staircase, worst code error | at most 1 LSB | 1 | 1 | 1 | 1 |
-| staircase_10msps (stretch) | at most 1 LSB | 1 | | | |
-| power at 5 MS/s | at most 2.2 mW | 0.937 | | | |
-| **settling, stage-1 residue at 40 ns** | at most 1.2 mV | 0.04 | 3.21 | 0.96 | 0.04 |
-| noise at 85 C, input-referred (estimate) | at most 350 uV | 252 | 266 | | 254 |
-| comparator_offset, sigma of 30 samples | at most 20 mV | 8.41 | | | |
-| stability, ringing over the last 20 ns | at most 1 mV | 0.10 | 0.15 | 0.24 | 0.06 |
-| startup, cycles to the first correct code | at most 8 | 5 | 5 | 5 | 5 |
-| **model_sndr, model_agreement** | | not built | | | |
-| **logic_bench, logic_reset** | | not built | | | |
-| **flow_setup_slack, flow_hold_slack, flow_violations** | | not built | | | |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
+|---|---|---|---|---|---|---|
+| staircase_typical | at most 1 LSB | 1 x |  |  |  |  |
+| staircase | at most 1 LSB | 1 x | 1 x | 0 x | 1 x |  |
+| staircase_10msps | at most 1 LSB | 1 x (fclk=1e+07) |  |  |  |  |
+| staircase_mismatch | at most 1 LSB |  |  |  |  | 0 x to 1 x, 3 at ss_hot |
+| power | at most 2.2 mW | 1.08 x |  |  |  |  |
+| **settling** | at most 1.2 mV | 0.0456 x | 1.22 x | 1.18 x | 0.0434 x |  |
+| **settling_mismatch** | at most 1.2 mV |  |  |  |  | 0.634 x to 2.54 x, 5 at ss_hot |
+| noise | at most 350 uV | 267 x (temp=85) | 294 x (temp=85) |  | 257 x (temp=85) |  |
+| comparator_offset | at most 20 mV | 8.41 s (sigma of 30 samples) |  |  |  |  |
+| stability | at most 1 mV | 0.093 x | 0.139 x | 0.147 x | 0.0856 x |  |
+| **stability_mismatch** | at most 1 mV |  |  |  |  | 0.183 x to 2.26 x, 5 at ss_cold |
+| startup | at most 8 cycles | 5 x | 5 x | 5 x | 5 x |  |
+| **model_sndr** | at least 46 dB | not run | not run | not run | not run |  |
+| **model_agreement** | at most 1 LSB | not run | not run | not run | not run |  |
+| **logic_bench** | at most 0 failures | not run |  |  |  |  |
+| **logic_reset** | at most 0 outputs | not run |  |  |  |  |
+| **flow_setup_slack** | at least 0 ns | not run |  |  |  |  |
+| **flow_hold_slack** | at least 0 ns | not run |  |  |  |  |
+| **flow_violations** | at most 0 violations | not run |  |  |  |  |
+| residue_spread | at most 4 mV | 1.81 x | 0.603 x | 0.537 x | 3.35 x |  |
+| **stage_gain_error** | at most 0.2 % | 0.128 x | 0.0811 x | 0.0604 x | 0.279 x |  |
+| **stage_offset** | at most 0.5 mV | 2.51 x | 2.06 x | 1.54 x | 3.86 x |  |
+| **stage_deadzone** | at most 1 mV | 0.225 x | no value | 0.351 x | 0.302 x |  |
+| **stage_recovery** | at most 0.5 mV | 0.103 x | 0.17 x | 0.588 x | 0.324 x |  |
+| noise_amplifier_share | at least 10 uV | 185 x (temp=85) | 233 x (temp=85) |  | 151 x (temp=85) |  |
+| clock_gap | 1.5 to 4 ns | 2.25 s | 3.07 s | 3 s | 1.73 s |  |
+| clock_early_lead_min | at least 1 ns | 1.56 s | 2.17 s | 2.04 s | 1.16 s |  |
+| clock_early_lead_max | at most 2.5 ns | 1.56 s | 2.17 s | 2.04 s | 1.16 s |  |
+| clock_edges | at most 1 ns | 0.497 s | 0.592 s | 0.622 s | 0.421 s |  |
+| clock_power | at most 100 uW | 58.7 s |  |  |  |  |
+| bootstrap_ron | at most 500 Ohm | 204 s | 286 s | 233 s | 135 s |  |
+| comparator_decision | at most 3 ns | 1.2 s | 1.36 s | 2.4 s | 0.905 s |  |
+| comparator_kickback | at most 1 fC | 0.861 s | 0.783 s | 0.766 s | 0.916 s |  |
+| ladder_current | at most 5 uA | 3.49 s | 3.02 s | 3.16 s | 4.08 s |  |
 
 Corners: tt is 1.8 V and 27 C, ss_hot 1.7 V and 85 C, ss_cold 1.7 V and 0 C, ff_cold 1.9 V
-and 0 C. The noise row runs at 85 C at each of its corners. The datasheet
-(`doc/datasheet.rst`) holds the project's own rows, the block figures and the plots.
+and 0 C. The noise rows run at 85 C at each of their corners. At tt, ss_hot and ff_cold every
+staircase code reads one below ideal, and at ss_cold every code is exact. The converter's
+input-referred offset comes from the rest point of the ring amplifiers (row stage_offset).
+Power at 5 MS/s is 1.08 mW at tt, 0.69 mW at ss_hot, 0.36 mW at ss_cold and 2.02 mW at
+ff_cold, from the same staircase runs.
+
+`signoff run signoff/stage1.toml` in the same `make test` ended SIGNOFF PASS. DRC and LVS of
+the drawn stage 1 are clean, and its one row runs stage 1 alone, extracted, with the
+sampling network of stage 2 as its load:
+
+| Row | Limit | tt | ss_hot | ff_cold | Samples |
+|---|---|---|---|---|---|
+| settling | at most 1.2 mV | 0.141 x | 0.637 x | 0.157 x |  |
+
+`signoff run signoff/crossed.toml` in the same `make test` ended SIGNOFF OPEN. Its rows hold
+the worst of the crossed corners, every one missed, and the crossed-corner record
+(`doc/crossed.rst`) holds every short bench at all fourteen crossings:
+
+| Row | Limit | ss_cold_high | ff_hot_low | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high | sf_hot_low | sf_cold_high | sf_cold_low | sf_hot_high | fs_hot_low | fs_cold_high | fs_cold_low | fs_hot_high | Samples |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| **settling** | at most 1.2 mV |  |  |  |  |  |  |  |  | 6.87 x |  | 8.91 x |  |  |  |  |
+| **residue_spread** | at most 4 mV |  | 7.48 x |  |  |  |  |  |  |  |  | 9.85 x |  |  |  |  |
+| **stability** | at most 1 mV |  |  |  |  |  |  |  |  |  |  | 1.65 x |  |  |  |  |
+| **stage_gain_error** | at most 0.2 % |  | 0.69 x |  |  |  |  |  |  |  |  | 1.63 x |  |  |  |  |
+| **stage_recovery** | at most 0.5 mV |  | 6.65 x |  |  |  |  |  |  |  |  | 17.1 x |  |  |  |  |
+| **stage_offset** | at most 0.5 mV |  | 4.83 x |  |  |  |  |  |  |  |  | 7.43 x |  |  |  |  |
+| **stage_deadzone** | at most 1 mV |  |  |  |  |  |  |  |  |  |  | no value |  |  |  |  |
+
+The crossings are ss at 0 C and 1.9 V (ss_cold_high), ff at 85 C and 1.7 V (ff_hot_low), tt
+with passives high and low, ss and ff with their passives at the opposite extreme, and sf and
+fs at both temperature and supply extremes. The datasheet (`doc/datasheet.rst`) sets the
+extracted figures beside the schematic ones.
 
 ## Tools
 
@@ -66,7 +121,7 @@ Draw stage 1 into `build/layout/stage1.gds`:
     make layout
 
 Run the short benches once at the fourteen crossed corners and write their record into
-`doc/crossed.rst` (about 150 CPU-minutes, outside CI):
+`doc/crossed.rst` (about 120 CPU-minutes and 20 minutes on eight cores, outside CI):
 
     make crossed
 
@@ -77,6 +132,10 @@ each configuration, followed by the open items):
 
 `.ci/run` installs what the tests use and calls `make test` on a fresh build.
 
+Print a run's rows at every corner as a Markdown table (`--rst` gives a list-table):
+
+    python3 scripts/results_table.py --config signoff/thrush_ring.toml --run build/signoff/thrush_ring
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -86,6 +145,6 @@ each configuration, followed by the open items):
 | `rtl/` | correction logic and its d_cosim wrapper |
 | `benches/` | ngspice decks of the rows and their post scripts |
 | `signoff/` | configurations (the converter, the drawn stage 1, the crossed corners), the locked limits and the open items |
-| `scripts/` | datasheet plots, the layout picture and the crossed-corner record |
+| `scripts/` | datasheet plots, the layout picture, the crossed-corner record and the results table |
 | `tests/` | tests of the post scripts and the logic self-check; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
 | `doc/` | datasheet, design notes, design review, design failures, attempts and CPU time |
