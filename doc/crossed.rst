@@ -7,6 +7,110 @@ Each short bench runs once at each crossing, without mismatch. A row is marked m
 its figure lies outside the limit of the row of the same name in
 ``signoff/thrush_ring.toml``, and failed where the bench printed no figure.
 
+settling (settling.error_mv, at most 1.2)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Value
+     - Result
+   * - ss_cold_high
+     - 0.2575
+     - met
+   * - ff_hot_low
+     - 0.8386
+     - met
+   * - tt_rc_high
+     - 0.03746
+     - met
+   * - tt_rc_low
+     - 0.03551
+     - met
+   * - ss_rc_low
+     - 0.4631
+     - met
+   * - ff_rc_high
+     - 0.06079
+     - met
+   * - sf_hot_low
+     - 0.04198
+     - met
+   * - sf_cold_high
+     - 2.883
+     - missed
+   * - sf_cold_low
+     - 6.87
+     - missed
+   * - sf_hot_high
+     - 0.141
+     - met
+   * - fs_hot_low
+     - 8.906
+     - missed
+   * - fs_cold_high
+     - 0.06944
+     - met
+   * - fs_cold_low
+     - 4.002
+     - missed
+   * - fs_hot_high
+     - 6.172
+     - missed
+
+stability (stability.ringing_mv, at most 1)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Value
+     - Result
+   * - ss_cold_high
+     - 0.4442
+     - met
+   * - ff_hot_low
+     - 0.0808
+     - met
+   * - tt_rc_high
+     - 0.09374
+     - met
+   * - tt_rc_low
+     - 0.09208
+     - met
+   * - ss_rc_low
+     - 0.1356
+     - met
+   * - ff_rc_high
+     - 0.06706
+     - met
+   * - sf_hot_low
+     - 0.2853
+     - met
+   * - sf_cold_high
+     - 0.09768
+     - met
+   * - sf_cold_low
+     - 0.2475
+     - met
+   * - sf_hot_high
+     - 0.1017
+     - met
+   * - fs_hot_low
+     - 1.652
+     - missed
+   * - fs_cold_high
+     - 0.9814
+     - met
+   * - fs_cold_low
+     - 1.407
+     - missed
+   * - fs_hot_high
+     - 1.291
+     - missed
+
 residue_spread (settling.spread_mv, at most 4)
 ----------------------------------------------
 
@@ -735,113 +839,17 @@ ladder_current (strongarm_timing.ladder_ua, at most 5)
      - 3.381
      - met
 
-settling (settling.error_mv, at most 1.2)
------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Value
-     - Result
-   * - ss_cold_high
-     - 0.2575
-     - met
-   * - ff_hot_low
-     - 0.8386
-     - met
-   * - tt_rc_high
-     - 0.03746
-     - met
-   * - tt_rc_low
-     - 0.03551
-     - met
-   * - ss_rc_low
-     - 0.4631
-     - met
-   * - ff_rc_high
-     - 0.06079
-     - met
-   * - sf_hot_low
-     - 0.04198
-     - met
-   * - sf_cold_high
-     - 2.883
-     - missed
-   * - sf_cold_low
-     - 6.87
-     - missed
-   * - sf_hot_high
-     - 0.141
-     - met
-   * - fs_hot_low
-     - 8.906
-     - missed
-   * - fs_cold_high
-     - 0.06944
-     - met
-   * - fs_cold_low
-     - 4.002
-     - missed
-   * - fs_hot_high
-     - 6.172
-     - missed
-
-stability (stability.ringing_mv, at most 1)
--------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Value
-     - Result
-   * - ss_cold_high
-     - 0.4442
-     - met
-   * - ff_hot_low
-     - 0.0808
-     - met
-   * - tt_rc_high
-     - 0.09374
-     - met
-   * - tt_rc_low
-     - 0.09208
-     - met
-   * - ss_rc_low
-     - 0.1356
-     - met
-   * - ff_rc_high
-     - 0.06706
-     - met
-   * - sf_hot_low
-     - 0.2853
-     - met
-   * - sf_cold_high
-     - 0.09768
-     - met
-   * - sf_cold_low
-     - 0.2475
-     - met
-   * - sf_hot_high
-     - 0.1017
-     - met
-   * - fs_hot_low
-     - 1.652
-     - missed
-   * - fs_cold_high
-     - 0.9814
-     - met
-   * - fs_cold_low
-     - 1.407
-     - missed
-   * - fs_hot_high
-     - 1.291
-     - missed
-
 Misses
 ------
 
+- settling at sf_cold_high: missed 2.883
+- settling at sf_cold_low: missed 6.87
+- settling at fs_hot_low: missed 8.906
+- settling at fs_cold_low: missed 4.002
+- settling at fs_hot_high: missed 6.172
+- stability at fs_hot_low: missed 1.652
+- stability at fs_cold_low: missed 1.407
+- stability at fs_hot_high: missed 1.291
 - residue_spread at ff_hot_low: missed 7.475
 - residue_spread at fs_hot_low: missed 9.848
 - residue_spread at fs_hot_high: missed 7.656
@@ -878,11 +886,3 @@ Misses
 - stage_recovery at fs_cold_high: missed 1.681
 - stage_recovery at fs_cold_low: missed 3.282
 - stage_recovery at fs_hot_high: missed 12.6
-- settling at sf_cold_high: missed 2.883
-- settling at sf_cold_low: missed 6.87
-- settling at fs_hot_low: missed 8.906
-- settling at fs_cold_low: missed 4.002
-- settling at fs_hot_high: missed 6.172
-- stability at fs_hot_low: missed 1.652
-- stability at fs_cold_low: missed 1.407
-- stability at fs_hot_high: missed 1.291

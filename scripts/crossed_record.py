@@ -9,6 +9,8 @@ import sys
 import textwrap
 import tomllib
 
+from signoff_config import load_chain
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -19,22 +21,12 @@ class RecordError(Exception):
 def limits(configs):
     """Row name, figure, min and max of every [[spec]] of the configurations and the files
     that they include."""
-    rows, seen = [], set()
-    pending = list(configs)
-    while pending:
-        path = pending.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        if not os.path.isfile(path):
-            raise RecordError(f"no configuration {path}")
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-        if "include" in config:
-            pending.append(config["include"])
-        for spec in config.get("spec", []):
-            if not spec.get("samples") and not spec.get("stretch"):
-                rows.append((spec["name"], spec["figure"], spec.get("min"), spec.get("max")))
+    rows = []
+    for path in configs:
+        for config in load_chain(path):
+            for spec in config.get("spec", []):
+                if not spec.get("samples") and not spec.get("stretch"):
+                    rows.append((spec["name"], spec["figure"], spec.get("min"), spec.get("max")))
     return rows
 
 

@@ -9,6 +9,8 @@ import re
 import sys
 import tomllib
 
+from signoff_config import load_chain
+
 NETLIST_MARK = {"layout": "x", "schematic": "s"}
 
 
@@ -18,21 +20,10 @@ class TableError(Exception):
 
 def read_config(path):
     """Corner names in order and every [[spec]] row, of the configuration and its includes."""
-    corners, rows, seen, pending = [], [], set(), [path]
-    while pending:
-        name = pending.pop(0)
-        if name in seen:
-            continue
-        seen.add(name)
-        if not os.path.isfile(name):
-            raise TableError(f"no configuration {name}")
-        with open(name, "rb") as handle:
-            config = tomllib.load(handle)
-        if "include" in config:
-            pending.append(config["include"])
-        # a file's rows follow those of the file that it includes
-        rows[0:0] = config.get("spec", [])
-        corners[0:0] = [corner["name"] for corner in config.get("corner", [])]
+    corners, rows = [], []
+    for config in load_chain(path):
+        rows += config.get("spec", [])
+        corners += [corner["name"] for corner in config.get("corner", [])]
     if not corners:
         raise TableError(f"no corner in {path} or its includes")
     return corners, rows
@@ -215,7 +206,7 @@ def main(argv=None):
         lines = table(corners, rows, values, args.run)
         print(f"results_table: {len(rows)} rows at {len(corners)} corners from {args.run}", file=sys.stderr)
         print("\n".join(rst(lines) if args.rst else markdown(lines)))
-    except TableError as error:
+    except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
     return 0
