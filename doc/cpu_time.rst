@@ -8,6 +8,9 @@ of wall time and 116 CPU-minutes of user time (``/usr/bin/time``). For its first
 a ``--schematic`` run of six benches shared the machine on two more cores, so the times
 below are somewhat longer than on an idle machine.
 
+A later ``.ci/run`` on a fresh clone, on the otherwise idle machine the same day, took
+15.4 minutes of wall time and 103 CPU-minutes of user time, with the same verdicts.
+
 The times of single runs are wall times, read from the start and end stamps of each run's
 files in that ``make test``.
 
