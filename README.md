@@ -27,7 +27,8 @@ made on 2026-12-20 on the committed design. That run ended SIGNOFF OPEN. It was 
 A figure marked x comes from a bench that holds the extracted stage 1, with stages 2 to 6 and
 the other blocks from their schematics. A figure marked s comes from the schematics alone.
 Rows in bold miss their limit or have no figure, and each stands in `signoff/pending` with
-its reason.
+its reason. A `.ci/run` on a fresh clone the same day gave exactly the same figures for all
+three configurations.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
 |---|---|---|---|---|---|---|
