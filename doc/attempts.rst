@@ -35,7 +35,7 @@ b2  b with four MIM units on the output while sampling     -              -     
 c   second-stage auto-zero: coupling capacitor from v1,    -0.34 to +1.9  -0.12 %       0.06 / 4.17 / 1.80 / 3.06    6.97, 34.6
     gates shorted to the pair's middle while auto-zeroing                                                            (1.37 with
     (no stage-6 load)                                                                                                one unit)
-c2  c with a 0.5 um or 1 um second stage, 16 sizes of     -              -             0.34 to 40 / 2.1 to 68 /     14 to 144
+c2  c with a 0.5 um or 1 um second stage, 16 sizes of      -              -             0.34 to 40 / 2.1 to 68 /     14 to 144
     pair and second stage                                                               8.6 to 197 / 0.52 to 11
 d   first cut with a 1.5 times wider second stage and      -3.3 to +0.8   -0.88 %       0.04 / 3.37 / 0.77 / 0.03    0.20, 5.4
     pair, one MIM unit on stage 6

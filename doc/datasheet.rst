@@ -363,25 +363,25 @@ Stages
 The stage deck (``benches/stage.sp``) runs stages 1, 2 and 3 and a stage-6 build, each
 loaded by the next, over 13 conversions. Its figures at each corner, with stage 1 extracted:
 
-=========== ============ ============ ============ ============
-Stage       tt           ss_hot       ss_cold      ff_cold
-=========== ============ ============ ============ ============
-Gain error  (%)
-1           -0.128       -0.062       -0.031       -0.270
-2           -0.098       -0.060       -0.053       -0.196
-3           -0.120       -0.081       -0.058       -0.279
-6           -0.106       -0.012       -0.060       -0.245
-Rest (mV)
-1           -2.37        -0.98        -1.49        -3.45
-2           -1.78        -1.40        -1.39        -0.79
-3           -1.64        none         -1.12        -0.56
-6           -1.65        -1.12        -1.18        -0.52
+================ ========== ========== ========== ==========
+Stage            tt         ss_hot     ss_cold    ff_cold
+================ ========== ========== ========== ==========
+Gain error (%)
+1                -0.128     -0.062     -0.031     -0.270
+2                -0.098     -0.060     -0.053     -0.196
+3                -0.120     -0.081     -0.058     -0.279
+6                -0.106     -0.012     -0.060     -0.245
+Rest point (mV)
+1                -2.37      -0.98      -1.49      -3.45
+2                -1.78      -1.40      -1.39      -0.79
+3                -1.64      none       -1.12      -0.56
+6                -1.65      -1.12      -1.18      -0.52
 Dead zone (mV)
-1           0.21         0.30         0.29         0.30
-2           0.16         0.23         0.21         0.24
-3           0.21         none         0.24         0.26
-6           0.22         0.48         0.35         0.24
-=========== ============ ============ ============ ============
+1                0.21       0.30       0.29       0.30
+2                0.16       0.23       0.21       0.24
+3                0.21       none       0.24       0.26
+6                0.22       0.48       0.35       0.24
+================ ========== ========== ========== ==========
 
 The rest point is the amplifier's gate (g) at the end of a quiet conversion less its level at
 the end of auto-zero. The dead zone is the span of the summing node over which a slow charge

@@ -83,7 +83,7 @@ one amplifier size                              ``wi`` and ``wo`` scale with the
                                                 ngspice ignores ``m`` on a subcircuit here
 output floats while sampling                    reset to VCM while sampling
 MDAC switches of 1.8 V devices                  low-threshold pairs (see the design failures)
-``ringamp`` inner nodes inside the cell          g, v1, vcp, vcn and x are ports, so the
+``ringamp`` inner nodes inside the cell         g, v1, vcp, vcn and x are ports, so the
                                                 schematic stages carry their wire loads and the
                                                 drawn stage 1 holds no ideal element
 stage 6 drives the flash alone                  two MIM units on its output, against ringing

@@ -1,5 +1,5 @@
 Ring amplifier in relaxation oscillation
-=======================================
+========================================
 
 Seen
 ----
