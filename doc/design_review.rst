@@ -128,7 +128,9 @@ Review of the first cut
 
 The first cut that converted was reviewed with its netlists, its settling waveforms at
 ss_hot, a sweep of each ring amplifier's rest point and the mismatch rows run on it. The
-crossed corners of case C5 were run once on a copy.
+crossed corners of case C5 were run once on a copy. Figures in the fix column come from the
+whole run that ``make test`` made on 2026-12-20, with stage 1 extracted, unless a line calls
+them schematic.
 
 .. list-table::
    :header-rows: 1
