@@ -7,17 +7,13 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot staircase crossed test test-logic test-scripts signoff plots
+.PHONY: all rtl layout layout-plot staircase crossed linearity test test-logic test-scripts signoff plots
 
 all: rtl
 
 rtl: build/rtl/correction_cosim.vvp
 
 build/rtl/correction_cosim.vvp: rtl/correction_cosim.sv rtl/correction.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -o $@ $^
-
-build/tests/correction_tb.vvp: tests/correction_tb.sv rtl/correction.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
 
@@ -39,6 +35,15 @@ crossed: rtl layout
 	-$(SIGNOFF) sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed -j 6
 	$(PYTHON) scripts/crossed_record.py --run build/crossed
 
+# model linearity and spectra at the four corners, recorded in doc/linearity.rst (outside CI)
+CORNERS = tt,ss_hot,ss_cold,ff_cold
+
+linearity: rtl layout
+	@# the sim exits non-zero when a corner misses; the record keeps the misses
+	-$(SIGNOFF) sim signoff/thrush_ring.toml model --corner $(CORNERS) --out build/model-corners -j 4
+	$(PYTHON) scripts/linearity.py --runs build/model-corners/spec/model --corners $(CORNERS) \
+		--run "make linearity of $$(date +%Y-%m-%d)"
+
 # converter staircase at the typical corner
 staircase: rtl
 	$(SIGNOFF) sim signoff/thrush_ring.toml staircase --corner tt
@@ -46,8 +51,8 @@ staircase: rtl
 # everything that CI runs
 test: test-scripts test-logic signoff
 
-test-logic: build/tests/correction_tb.vvp
-	$(VVP) -n $<
+test-logic:
+	$(PYTHON) benches/logic.py
 
 test-scripts:
 	$(PYTHON) -m unittest discover -s tests -v

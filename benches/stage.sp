@@ -4,7 +4,10 @@
 .include netlist/stage3.sp
 
 .param vdd=1.8 fclk=5e6
-.param tclk={1/fclk} tstop={15.05*tclk}
+.param tclk={1/fclk} tstop={16.05*tclk}
+
+* KLU solves this deck about a third faster than the default solver, with the same decisions
+.option klu
 
 * supply, references through 100 Ohm
 vvdd vdd 0 {vdd}
@@ -41,17 +44,23 @@ vlevel level 0 pwl(0 0.9
 rsrc level vin 5k
 chold vin 0 2p
 
-* stages 1 to 3, and the stage-6 build as the load of stage 3, driving the flash
+* six stages chained as in the core, stage 6 driving the flash
 xs1 vin r1 vrefp vcm vrefn t5 t3 phi1 phi1_n phi1e phi1e_n phi2 phi2_n hi1 lo1 vdd 0 stage1
 xs2 r1 r2 vrefp vcm vrefn t5 t3 phi2 phi2_n phi2e phi2e_n phi1 phi1_n hi2 lo2 vdd 0 stage2
 xs3 r2 r3 vrefp vcm vrefn t5 t3 phi1 phi1_n phi1e phi1e_n phi2 phi2_n hi3 lo3 vdd 0 stage3 wo=1
-xs6 r3 r6 vrefp vcm vrefn t5 t3 phi2 phi2_n phi2e phi2e_n phi1 phi1_n hi6 lo6 vdd 0 stage3 wo=0.84
+xs4 r3 r4 vrefp vcm vrefn t5 t3 phi2 phi2_n phi2e phi2e_n phi1 phi1_n hi4 lo4 vdd 0 stage3 wo=1
+xs5 r4 r5 vrefp vcm vrefn t5 t3 phi1 phi1_n phi1e phi1e_n phi2 phi2_n hi5 lo5 vdd 0 stage3 wo=1
+xs6 r5 r6 vrefp vcm vrefn t5 t3 phi2 phi2_n phi2e phi2e_n phi1 phi1_n hi6 lo6 vdd 0 stage3 wo=0.84
 cphi1 hi1 0 2f
 cplo1 lo1 0 2f
 cphi2 hi2 0 2f
 cplo2 lo2 0 2f
 cphi3 hi3 0 2f
 cplo3 lo3 0 2f
+cphi4 hi4 0 2f
+cplo4 lo4 0 2f
+cphi5 hi5 0 2f
+cplo5 lo5 0 2f
 cphi6 hi6 0 2f
 cplo6 lo6 0 2f
 
@@ -72,23 +81,30 @@ cpf3 f3 0 2f
 * dead-zone test, bench only: in conversion 12, once each loop has come to rest, charge
 * is pushed into its summing node and pulled back, so that the node ramps at about
 * 50 uV/ns while the loop lets it through: up for 10 ns, down for 20 ns, up for 10 ns
-* stage 1 amplifies conversion 12 from 12 periods, stage 2 from 12.5, stage 3 from 13 and stage 6 from 13.5
-.param tinj1={12*tclk+45n} tinj2={12.5*tclk+45n} tinj3={13*tclk+45n} tinj6={13.5*tclk+45n}
+* stage 1 amplifies conversion 12 from 12 periods, and each later stage half a period after
+* the one before it
+.param tinj1={12*tclk+45n} tinj2={12.5*tclk+45n} tinj3={13*tclk+45n}
+.param tinj4={13.5*tclk+45n} tinj5={14*tclk+45n} tinj6={14.5*tclk+45n}
 iinj1 0 xs1.sum pwl(0 0 {tinj1} 0 {tinj1+0.1n} 21n {tinj1+10n} 21n {tinj1+10.1n} -21n
 + {tinj1+30n} -21n {tinj1+30.1n} 21n {tinj1+40n} 21n {tinj1+40.1n} 0)
 iinj2 0 xs2.sum pwl(0 0 {tinj2} 0 {tinj2+0.1n} 10.5n {tinj2+10n} 10.5n {tinj2+10.1n} -10.5n
 + {tinj2+30n} -10.5n {tinj2+30.1n} 10.5n {tinj2+40n} 10.5n {tinj2+40.1n} 0)
 iinj3 0 xs3.sum pwl(0 0 {tinj3} 0 {tinj3+0.1n} 5.3n {tinj3+10n} 5.3n {tinj3+10.1n} -5.3n
 + {tinj3+30n} -5.3n {tinj3+30.1n} 5.3n {tinj3+40n} 5.3n {tinj3+40.1n} 0)
+iinj4 0 xs4.sum pwl(0 0 {tinj4} 0 {tinj4+0.1n} 5.3n {tinj4+10n} 5.3n {tinj4+10.1n} -5.3n
++ {tinj4+30n} -5.3n {tinj4+30.1n} 5.3n {tinj4+40n} 5.3n {tinj4+40.1n} 0)
+iinj5 0 xs5.sum pwl(0 0 {tinj5} 0 {tinj5+0.1n} 5.3n {tinj5+10n} 5.3n {tinj5+10.1n} -5.3n
++ {tinj5+30n} -5.3n {tinj5+30.1n} 5.3n {tinj5+40n} 5.3n {tinj5+40.1n} 0)
 iinj6 0 xs6.sum pwl(0 0 {tinj6} 0 {tinj6+0.1n} 5.3n {tinj6+10n} 5.3n {tinj6+10.1n} -5.3n
 + {tinj6+30n} -5.3n {tinj6+30.1n} 5.3n {tinj6+40n} 5.3n {tinj6+40.1n} 0)
 
 .csparam tstop={tstop}
 
 .control
-save v(vin) v(r1) v(r2) v(r3) v(r6) v(phi1) v(phi2) v(phi1e) v(phi2e) v(vdd)
-+ v(hi1) v(lo1) v(hi2) v(lo2) v(hi3) v(lo3) v(hi6) v(lo6) v(vrefp) v(vcm) v(vrefn)
-+ v(xs1.g) v(xs2.g) v(xs3.g) v(xs6.g) v(xs1.sum) v(xs2.sum) v(xs3.sum) v(xs6.sum)
+save v(vin) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(phi1) v(phi2) v(phi1e) v(phi2e) v(vdd)
++ v(hi1) v(lo1) v(hi2) v(lo2) v(hi3) v(lo3) v(hi4) v(lo4) v(hi5) v(lo5) v(hi6) v(lo6)
++ v(vrefp) v(vcm) v(vrefn) v(xs1.g) v(xs2.g) v(xs3.g) v(xs4.g) v(xs5.g) v(xs6.g)
++ v(xs1.sum) v(xs2.sum) v(xs3.sum) v(xs4.sum) v(xs5.sum) v(xs6.sum)
 * the analysis runs here, so that batch mode does not run it a second time
 * The step is held under 0.1 ns: held under 0.2 ns, the stage-2 and stage-3 comparators
 * decided wrongly at ff_cold, 130 mV and 420 mV past their threshold.
@@ -97,8 +113,9 @@ tran 0.1n $&tstop
 * waveforms for the post script, on the simulator's own time points
 set wr_singlescale
 set wr_vecnames
-wrdata stage.txt v(vin) v(r1) v(r2) v(r3) v(r6) v(phi1) v(phi2) v(phi1e) v(phi2e) v(vdd)
-+ v(hi1) v(lo1) v(hi2) v(lo2) v(hi3) v(lo3) v(hi6) v(lo6) v(vrefp) v(vcm) v(vrefn)
-+ v(xs1.g) v(xs2.g) v(xs3.g) v(xs6.g) v(xs1.sum) v(xs2.sum) v(xs3.sum) v(xs6.sum)
+wrdata stage.txt v(vin) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(phi1) v(phi2) v(phi1e) v(phi2e) v(vdd)
++ v(hi1) v(lo1) v(hi2) v(lo2) v(hi3) v(lo3) v(hi4) v(lo4) v(hi5) v(lo5) v(hi6) v(lo6)
++ v(vrefp) v(vcm) v(vrefn) v(xs1.g) v(xs2.g) v(xs3.g) v(xs4.g) v(xs5.g) v(xs6.g)
++ v(xs1.sum) v(xs2.sum) v(xs3.sum) v(xs4.sum) v(xs5.sum) v(xs6.sum)
 .endc
 .end

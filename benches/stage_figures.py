@@ -14,14 +14,17 @@ from staircase_codes import InputError, data_path, read_wrdata
 STAGES = [("stage1", "vin", "r1", "hi1", "lo1", "xs1.sum", "xs1.g", "phi1e", "phi2"),
           ("stage2", "r1", "r2", "hi2", "lo2", "xs2.sum", "xs2.g", "phi2e", "phi1"),
           ("stage3", "r2", "r3", "hi3", "lo3", "xs3.sum", "xs3.g", "phi1e", "phi2"),
-          ("stage6", "r3", "r6", "hi6", "lo6", "xs6.sum", "xs6.g", "phi2e", "phi1")]
-SIGNALS = ["vin", "r1", "r2", "r3", "r6", "phi1", "phi2", "phi1e", "phi2e", "vdd",
-           "hi1", "lo1", "hi2", "lo2", "hi3", "lo3", "hi6", "lo6", "vrefp", "vcm", "vrefn",
-           "xs1.g", "xs2.g", "xs3.g", "xs6.g", "xs1.sum", "xs2.sum", "xs3.sum", "xs6.sum"]
+          ("stage4", "r3", "r4", "hi4", "lo4", "xs4.sum", "xs4.g", "phi2e", "phi1"),
+          ("stage5", "r4", "r5", "hi5", "lo5", "xs5.sum", "xs5.g", "phi1e", "phi2"),
+          ("stage6", "r5", "r6", "hi6", "lo6", "xs6.sum", "xs6.g", "phi2e", "phi1")]
+SIGNALS = ["vin", "r1", "r2", "r3", "r4", "r5", "r6", "phi1", "phi2", "phi1e", "phi2e", "vdd",
+           "hi1", "lo1", "hi2", "lo2", "hi3", "lo3", "hi4", "lo4", "hi5", "lo5", "hi6", "lo6",
+           "vrefp", "vcm", "vrefn", "xs1.g", "xs2.g", "xs3.g", "xs4.g", "xs5.g", "xs6.g",
+           "xs1.sum", "xs2.sum", "xs3.sum", "xs4.sum", "xs5.sum", "xs6.sum"]
 
 # Falling edges of each stage's early phase that come before it samples conversion 1: the
 # later stages take their first samples from the warm-up, and phi2e starts high
-DELAYS = {"stage1": 0, "stage2": 1, "stage3": 1, "stage6": 2}
+DELAYS = {"stage1": 0, "stage2": 1, "stage3": 1, "stage4": 2, "stage5": 2, "stage6": 3}
 
 # Conversions of stage.sp, counted from 1. The first only warms the stages up, each
 # conversion beyond the range is followed by a repeat of an earlier one, the twelfth holds

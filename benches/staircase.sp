@@ -2,6 +2,9 @@
 .param vdd=1.8 fclk=5e6
 .param tclk={1/fclk} lsb={1.2/256} tstop={27*tclk}
 
+* KLU solves this deck about a third faster than the default solver, with the same decisions
+.option klu
+
 * supply, references through 100 Ohm
 vvdd vdd 0 {vdd}
 vvrefp refp_src 0 1.5

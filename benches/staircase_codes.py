@@ -129,7 +129,9 @@ def ideal_code(level, levels):
     return (256 * (2 * level + 1)) // (2 * levels)
 
 
-def measure(path, levels, first, latency):
+def read_levels(path, levels, first, latency):
+    """Ideal code, read code (None when valid is low or the read falls beyond the data) and
+    a line of text for each level."""
     data = read_wrdata(path, ["clk", "valid"] + BITS)
     print(f"staircase_codes: {len(data['time'])} rows from {path}")
     clock = Clock(data)
@@ -139,26 +141,29 @@ def measure(path, levels, first, latency):
     if len(clock.falling) < needed:
         raise InputError(f"{len(clock.falling)} falling clock edges, {needed} needed")
 
-    # Read each level
-    worst = 0
+    results = []
     for level in range(levels):
         ideal = ideal_code(level, levels)
         sample = clock.falling[first + level]
         edge = bisect.bisect_right(clock.rising, sample) + latency - 1
         moment = clock.rising[edge] + clock.period / 4 if edge < len(clock.rising) else None
         if moment is None or moment > clock.end():
-            error = MISSED
-            text = f"read time beyond the data, ideal {ideal}, error {error}"
+            results.append((ideal, None, f"read time beyond the data, ideal {ideal}"))
+            continue
+        valid, code = clock.read(moment)
+        if valid:
+            results.append((ideal, code, f"code {code}, ideal {ideal}"))
         else:
-            valid, code = clock.read(moment)
-            if valid:
-                error = abs(code - ideal)
-                text = f"code {code}, ideal {ideal}, error {error}"
-            else:
-                error = MISSED
-                text = (f"valid low at {moment * 1e9:.1f} ns, code {code}, "
-                        f"ideal {ideal}, error {error}")
-        print(f"level {level}: {text}")
+            results.append((ideal, None, f"valid low at {moment * 1e9:.1f} ns, code {code}, "
+                                         f"ideal {ideal}"))
+    return results
+
+
+def measure(path, levels, first, latency):
+    worst = 0
+    for level, (ideal, code, text) in enumerate(read_levels(path, levels, first, latency)):
+        error = MISSED if code is None else abs(code - ideal)
+        print(f"level {level}: {text}, error {error}")
         worst = max(worst, error)
     return worst
 

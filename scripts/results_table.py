@@ -11,7 +11,11 @@ import tomllib
 
 from signoff_config import load_chain
 
-NETLIST_MARK = {"layout": "x", "schematic": "s"}
+NETLIST_MARK = {"layout": "x", "schematic": "s", "configured": "c"}
+
+# Where the figures of the command benches come from: the model (m), the transistors with the
+# extracted stage 1 against the model (x+m), the logic in Icarus (r) and the routed logic (f)
+COMMAND_MARK = {"model": "m", "agreement": "x+m", "logic": "r", "flow": "f"}
 
 
 class TableError(Exception):
@@ -44,7 +48,8 @@ def read_values(path):
             except (TypeError, ValueError):
                 raise TableError(f"{path}:{number}: value {line['value']!r} is not a number")
             if line["netlist"] not in NETLIST_MARK:
-                raise TableError(f"{path}:{number}: netlist {line['netlist']!r} is neither layout nor schematic")
+                raise TableError(f"{path}:{number}: netlist {line['netlist']!r} is not layout, "
+                                 f"schematic or configured")
             values[(line["row"], line["where"])] = (value, line["netlist"])
     return values
 
@@ -64,13 +69,15 @@ def missed(row, value):
 
 
 def cell(value, netlist):
-    return f"{value:.3g} {NETLIST_MARK[netlist]}"
+    return f"{value:.3g} {NETLIST_MARK[netlist] if netlist in NETLIST_MARK else netlist}"
 
 
 def bench_netlist(run, bench):
     """layout when the bench's decks hold the extracted stage 1 (the run's netlists/stage1.spice,
     written by the extraction), otherwise schematic. values.csv says schematic for any run that
     holds a schematic block, so it cannot tell the two apart."""
+    if bench in COMMAND_MARK:
+        return COMMAND_MARK[bench]
     folders = sorted(glob.glob(os.path.join(run, "spec", bench, "*", "cells.spice")))
     if not folders:
         raise TableError(f"no run of bench {bench} under {run}/spec")
@@ -171,6 +178,28 @@ def table(corners, rows, values, run):
     return lines
 
 
+def summary(corners, rows, values, run):
+    """For each row: its limit, the least figure, the figure at the first corner, the largest
+    figure over the corners and samples, and where the figures come from."""
+    lines = [(["Row", "Limit", "Min", "Typ", "Max", "From"], False)]
+    for row in rows:
+        name = row["name"]
+        found = [(split_where(where, corners, name), value) for (row_name, where), (value, _)
+                 in values.items() if row_name == name]
+        if not found:
+            cells = [cell for cell in unjudged(run, row, corners) if cell]
+            lines.append(([name, limit_text(row), "", cells[0] if cells else "not run", "", ""], True))
+            continue
+        source = NETLIST_MARK.get(bench_netlist(run, row["figure"].split(".")[0]),
+                                  bench_netlist(run, row["figure"].split(".")[0]))
+        numbers = [value for _, value in found]
+        typical = [value for (corner, sample, _), value in found if corner == corners[0] and sample is None]
+        lines.append(([name, limit_text(row), f"{min(numbers):.3g}",
+                       f"{typical[0]:.3g}" if typical else "", f"{max(numbers):.3g}", source],
+                      any(missed(row, value) for value in numbers)))
+    return lines
+
+
 def markdown(lines):
     """A Markdown table, with the names of rows that miss in bold."""
     (header, _), body = lines[0], lines[1:]
@@ -199,11 +228,13 @@ def main(argv=None):
     parser.add_argument("--config", required=True, help="signoff configuration")
     parser.add_argument("--run", required=True, help="run folder that holds spec/values.csv")
     parser.add_argument("--rst", action="store_true", help="a reStructuredText list-table")
+    parser.add_argument("--summary", action="store_true",
+                        help="least, typical and largest figure of each row instead of each corner")
     args = parser.parse_args(argv)
     try:
         corners, rows = read_config(args.config)
         values = read_values(os.path.join(args.run, "spec", "values.csv"))
-        lines = table(corners, rows, values, args.run)
+        lines = (summary if args.summary else table)(corners, rows, values, args.run)
         print(f"results_table: {len(rows)} rows at {len(corners)} corners from {args.run}", file=sys.stderr)
         print("\n".join(rst(lines) if args.rst else markdown(lines)))
     except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as error:

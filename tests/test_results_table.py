@@ -94,9 +94,40 @@ class ResultsTableTest(unittest.TestCase):
         self.assertIn("| 0.82 s |", rows["settling"])
 
     def test_bench_without_runs_fails(self):
-        result = self.run_table(HEADER + "model_sndr,hot,47,dB,schematic\n")
+        import shutil
+        shutil.rmtree(os.path.join(self.folder, "run", "spec", "clock_check"))
+        result = self.run_table(HEADER + "gap,hot,2.25,ns,schematic\n")
         self.assertEqual(result.returncode, 1)
-        self.assertIn("no run of bench model", result.stderr)
+        self.assertIn("no run of bench clock_check", result.stderr)
+
+    def test_command_bench_marked_by_its_kind(self):
+        rows = self.rows(self.run_table(HEADER + "model_sndr,hot,47.5,dB,schematic\n"))
+        self.assertEqual(rows["model_sndr"], "| model_sndr | at least 46 dB | 47.5 m |  |  |")
+
+    def run_summary(self, values):
+        with open(os.path.join(self.folder, "run", "spec", "values.csv"), "w") as handle:
+            handle.write(values)
+        result = subprocess.run(
+            [sys.executable, SCRIPT, "--config", "config.toml", "--run", "run", "--summary"],
+            cwd=self.folder, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual(lines[0], "| Row | Limit | Min | Typ | Max | From |")
+        return {line.split(" | ")[0].strip("| *"): line for line in lines[2:]}
+
+    def test_summary_known_answer(self):
+        print("results_table: least, first-corner and largest figure of a row")
+        rows = self.run_summary(HEADER + "settling,hot,1.2167,mV,layout\n"
+                                "settling,cold,0.043,mV,layout\n"
+                                "model_sndr,hot,47.5,dB,schematic\nmodel_sndr,cold,45.2,dB,schematic\n")
+        self.assertEqual(rows["settling"], "| **settling** | at most 1.2 mV | 0.043 | 1.22 | 1.22 | x |")
+        self.assertEqual(rows["model_sndr"], "| **model_sndr** | at least 46 dB | 45.2 | 47.5 | 47.5 | m |")
+
+    def test_summary_in_both_orders(self):
+        for first, second in (("0.63", "2.54"), ("2.54", "0.63")):
+            rows = self.run_summary(HEADER + f"settling,hot sample 1,{first},mV,layout\n"
+                                    f"settling,hot sample 2,{second},mV,layout\n")
+            self.assertEqual(rows["settling"], "| **settling** | at most 1.2 mV | 0.63 |  | 2.54 | x |")
 
     def test_low_value_misses_a_minimum(self):
         rows = self.rows(self.run_table(HEADER + "gap,hot,0.75,ns,schematic\n"))

@@ -7,13 +7,14 @@ from script_case import ROOT, ScriptCase
 from test_settling_figures import CASES, NS, PERIOD, Record
 
 SCRIPT = os.path.join(ROOT, "benches", "stage_figures.py")
-STAGES = ["stage1", "stage2", "stage3", "stage6"]
-INPUTS = ["vin", "r1", "r2", "r3"]
-RESIDUES = ["r1", "r2", "r3", "r6"]
-DECISIONS = [("hi1", "lo1"), ("hi2", "lo2"), ("hi3", "lo3"), ("hi6", "lo6")]
-SUMS = ["xs1.sum", "xs2.sum", "xs3.sum", "xs6.sum"]
-GATES = ["xs1.g", "xs2.g", "xs3.g", "xs6.g"]
-COLUMNS = (["vin", "r1", "r2", "r3", "r6", "phi1", "phi2", "phi1e", "phi2e", "vdd"]
+STAGES = ["stage1", "stage2", "stage3", "stage4", "stage5", "stage6"]
+INPUTS = ["vin", "r1", "r2", "r3", "r4", "r5"]
+RESIDUES = ["r1", "r2", "r3", "r4", "r5", "r6"]
+DECISIONS = [("hi1", "lo1"), ("hi2", "lo2"), ("hi3", "lo3"), ("hi4", "lo4"), ("hi5", "lo5"),
+             ("hi6", "lo6")]
+SUMS = ["xs1.sum", "xs2.sum", "xs3.sum", "xs4.sum", "xs5.sum", "xs6.sum"]
+GATES = ["xs1.g", "xs2.g", "xs3.g", "xs4.g", "xs5.g", "xs6.g"]
+COLUMNS = (["vin"] + RESIDUES + ["phi1", "phi2", "phi1e", "phi2e", "vdd"]
            + [name for pair in DECISIONS for name in pair]
            + ["vrefp", "vcm", "vrefn"] + GATES + SUMS)
 VREFP, VCM, VREFN = 1.4996, 0.9003, 0.3004
@@ -23,10 +24,10 @@ LEVELS = [0.9, 0.300, 1.500, 0.745, 0.755, 1.045, 1.055, 0.2, 0.300, 1.6, 1.500,
 TEST = 12
 
 # Known answers of each stage: gain error, residue offset in V, dead zone and rest point in V
-GAINS = [-0.0010, 0.0008, -0.0030, 0.0020]
-OFFSETS = [0.0012, -0.0006, 0.0021, -0.0004]
-ZONES = [0.00030, 0.00045, 0.00060, 0.00020]
-RESTS = [0.00010, -0.00020, 0.00005, 0.00015]
+GAINS = [-0.0010, 0.0008, -0.0030, 0.0015, -0.0012, 0.0020]
+OFFSETS = [0.0012, -0.0006, 0.0021, 0.0009, -0.0015, -0.0004]
+ZONES = [0.00030, 0.00045, 0.00060, 0.00035, 0.00050, 0.00020]
+RESTS = [0.00010, -0.00020, 0.00005, 0.00012, -0.00008, 0.00015]
 GATE_REST = 0.8
 
 
@@ -39,8 +40,8 @@ def reference(level):
 
 
 def stage_record(path, gains=GAINS, offsets=OFFSETS, zones=ZONES, rests=RESTS, extra=None,
-                 stuck=None, creep=0.0, stop=15.05 * PERIOD, drop=None, supply=1.8):
-    """Stage s (0 to 3) samples conversion k as its early phase falls at k T + s T / 2 - 3 ns,
+                 stuck=None, creep=0.0, stop=16.05 * PERIOD, drop=None, supply=1.8):
+    """Stage s (0 to 5) samples conversion k as its early phase falls at k T + s T / 2 - 3 ns,
     amplifies from 4.5 ns later and hands over as the next early phase falls, T / 2 after
     its own. extra adds mV to one stage's error in one conversion; stuck keeps one stage's
     residue still through its dead-zone test; creep lets every residue of the last two
@@ -77,7 +78,7 @@ def stage_record(path, gains=GAINS, offsets=OFFSETS, zones=ZONES, rests=RESTS, e
     for conversion, level in enumerate(LEVELS, start=1):
         record.step("vin", (conversion - 1 + 0.25) * PERIOD, level)
         held = level
-        for index in range(4):
+        for index in range(len(STAGES)):
             sampled = conversion * PERIOD + index * PERIOD / 2 - 3 * NS
             start = sampled + 4.5 * NS
             handover = sampled + PERIOD / 2
@@ -144,7 +145,7 @@ def expected(gains=GAINS, offsets=OFFSETS, extra=None):
     worst, changes = 0.0, {}
     for conversion, level in enumerate(LEVELS, start=1):
         held = level
-        for index in range(4):
+        for index in range(len(STAGES)):
             value, _ = reference(held)
             ideal = 2 * held - value
             error = gains[index] * (ideal - VCM) + offsets[index]
@@ -155,7 +156,7 @@ def expected(gains=GAINS, offsets=OFFSETS, extra=None):
             changes[(index, conversion)] = error
             held = min(max(ideal + error, 0.0), 1.8)
     recovery = max(1000 * abs(changes[(index, repeat)] - changes[(index, original)])
-                   for index in range(4) for repeat, original in ((9, 2), (11, 3)))
+                   for index in range(len(STAGES)) for repeat, original in ((9, 2), (11, 3)))
     return worst, recovery
 
 
@@ -199,28 +200,31 @@ class StageFiguresTest(ScriptCase):
         self.assertNotIn("conversion 1:", self.output)
 
     def test_worst_gain_and_offset_in_both_orders(self):
-        for gains, offsets in (([-0.004, 0.001, 0.002, 0.0], [0.003, -0.001, 0.0, 0.0]),
-                               ([0.0, 0.002, 0.001, -0.004], [0.0, 0.0, -0.001, 0.003])):
+        for gains, offsets in (([-0.004, 0.001, 0.002, 0.0, 0.0, 0.0],
+                                [0.003, -0.001, 0.0, 0.0, 0.0, 0.0]),
+                               ([0.0, 0.0, 0.0, 0.002, 0.001, -0.004],
+                                [0.0, 0.0, 0.0, 0.0, -0.001, 0.003])):
             with self.subTest(gains=gains):
                 figures = self.figures_of(gains=gains, offsets=offsets)
                 self.assertAlmostEqual(figures["gain_error_pct"], 0.4, places=4)
                 self.assertAlmostEqual(figures["summing_offset_mv"], 1.5, places=4)
 
     def test_dead_zone_extremes_in_both_orders(self):
-        for zones in ([0.0001, 0.0003, 0.0005, 0.0007], [0.0007, 0.0005, 0.0003, 0.0001]):
+        for zones in ([0.0001, 0.0003, 0.0004, 0.0005, 0.0006, 0.0007],
+                      [0.0007, 0.0006, 0.0005, 0.0004, 0.0003, 0.0001]):
             with self.subTest(zones=zones):
                 figures = self.figures_of(zones=zones)
                 self.assertAlmostEqual(figures["deadzone_min_mv"], 0.1, places=4)
                 self.assertAlmostEqual(figures["deadzone_max_mv"], 0.7, places=4)
 
     def test_recovery_in_both_orders(self):
-        for extra in ((0, 9, 0.25), (3, 11, -0.25)):
+        for extra in ((0, 9, 0.25), (5, 11, -0.25)):
             with self.subTest(extra=extra):
                 figures = self.figures_of(extra=extra)
                 self.assertAlmostEqual(figures["recovery_mv"], 0.25, places=3)
 
     def test_rest_point_sign(self):
-        figures = self.figures_of(rests=[-0.0004, 0.0001, 0.0001, 0.0001])
+        figures = self.figures_of(rests=[-0.0004, 0.0001, 0.0001, 0.0001, 0.0001, 0.0001])
         self.assertAlmostEqual(figures["stage1_rest_mv"], -0.4, places=4)
         self.assertAlmostEqual(figures["rest_mv"], 0.4, places=4)
 
