@@ -58,11 +58,11 @@ test-scripts:
 	$(PYTHON) -m unittest discover -s tests -v
 
 signoff: rtl layout
-	@# run the configurations side by side: the converter on seven cores, the others on one each
+	@# run the configurations side by side: the converter on eight jobs, the others on one each
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		jobs=1; [ "$$name" = thrush_ring ] && jobs=7; \
+		jobs=1; [ "$$name" = thrush_ring ] && jobs=8; \
 		( $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
 		  echo $$? > build/logs/$$name.status ) & \
 	done; wait

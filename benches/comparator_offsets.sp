@@ -17,7 +17,7 @@ rrefn refn_source vrefn 100
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 
 * sampling phase at 5 MHz, 1 ns edges
-vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
+vclk clk_source 0 pulse(0 {vdd} 3n 1n 1n 99n 200n)
 rclk clk_source clk_phase 50
 
 * input network and local clock buffer of the comparator deck
@@ -155,7 +155,7 @@ while step < 13
     let middle = (low_$name + high_$name) / 2
     alter v$name dc = $&middle
   end
-  tran 0.01n 15n
+  tran 0.01n 8n
   let last = length(time) - 1
   let half = v(vdd)[0] / 2
   foreach name $names

@@ -26,9 +26,9 @@ xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 
 * conversion k is sampled at falling edge k, and its level is set a quarter period after
 * the edge before, while stage 1 holds
-* 1: warm-up; 2, 3: ends of the range; 4 to 7: each side of both thresholds; 8 and 10:
-* beyond the range, each followed by a repeat of an end; 12: dead-zone test; 13: its repeat
-* without the test, which the test is read against
+* 1: warm-up; 2, 3: ends of the range; 4 to 7: each side of both thresholds; 8: dead-zone
+* test; 9: its repeat without the test, which the test is read against; 10 and 12: beyond the
+* range, each followed by a repeat of an end. The model's characterisation stops after 9.
 vlevel level 0 pwl(0 0.9
 + {1.25*tclk} 0.9 {1.25*tclk+1n} 0.300
 + {2.25*tclk} 0.300 {2.25*tclk+1n} 1.500
@@ -36,11 +36,11 @@ vlevel level 0 pwl(0 0.9
 + {4.25*tclk} 0.745 {4.25*tclk+1n} 0.755
 + {5.25*tclk} 0.755 {5.25*tclk+1n} 1.045
 + {6.25*tclk} 1.045 {6.25*tclk+1n} 1.055
-+ {7.25*tclk} 1.055 {7.25*tclk+1n} 0.2
-+ {8.25*tclk} 0.2 {8.25*tclk+1n} 0.300
-+ {9.25*tclk} 0.300 {9.25*tclk+1n} 1.6
-+ {10.25*tclk} 1.6 {10.25*tclk+1n} 1.500
-+ {11.25*tclk} 1.500 {11.25*tclk+1n} 0.9)
++ {7.25*tclk} 1.055 {7.25*tclk+1n} 0.9
++ {9.25*tclk} 0.9 {9.25*tclk+1n} 0.2
++ {10.25*tclk} 0.2 {10.25*tclk+1n} 0.300
++ {11.25*tclk} 0.300 {11.25*tclk+1n} 1.6
++ {12.25*tclk} 1.6 {12.25*tclk+1n} 1.500)
 rsrc level vin 5k
 chold vin 0 2p
 
@@ -78,13 +78,13 @@ cpf1 f1 0 2f
 cpf2 f2 0 2f
 cpf3 f3 0 2f
 
-* dead-zone test, bench only: in conversion 12, once each loop has come to rest, charge
+* dead-zone test, bench only: in conversion 8, once each loop has come to rest, charge
 * is pushed into its summing node and pulled back, so that the node ramps at about
 * 50 uV/ns while the loop lets it through: up for 10 ns, down for 20 ns, up for 10 ns
-* stage 1 amplifies conversion 12 from 12 periods, and each later stage half a period after
+* stage 1 amplifies conversion 8 from 8 periods, and each later stage half a period after
 * the one before it
-.param tinj1={12*tclk+45n} tinj2={12.5*tclk+45n} tinj3={13*tclk+45n}
-.param tinj4={13.5*tclk+45n} tinj5={14*tclk+45n} tinj6={14.5*tclk+45n}
+.param tinj1={8*tclk+45n} tinj2={8.5*tclk+45n} tinj3={9*tclk+45n}
+.param tinj4={9.5*tclk+45n} tinj5={10*tclk+45n} tinj6={10.5*tclk+45n}
 iinj1 0 xs1.sum pwl(0 0 {tinj1} 0 {tinj1+0.1n} 21n {tinj1+10n} 21n {tinj1+10.1n} -21n
 + {tinj1+30n} -21n {tinj1+30.1n} 21n {tinj1+40n} 21n {tinj1+40.1n} 0)
 iinj2 0 xs2.sum pwl(0 0 {tinj2} 0 {tinj2+0.1n} 10.5n {tinj2+10n} 10.5n {tinj2+10.1n} -10.5n

@@ -26,13 +26,13 @@ SIGNALS = ["vin", "r1", "r2", "r3", "r4", "r5", "r6", "phi1", "phi2", "phi1e", "
 # later stages take their first samples from the warm-up, and phi2e starts high
 DELAYS = {"stage1": 0, "stage2": 1, "stage3": 1, "stage4": 2, "stage5": 2, "stage6": 3}
 
-# Conversions of stage.sp, counted from 1. The first only warms the stages up, each
-# conversion beyond the range is followed by a repeat of an earlier one, the twelfth holds
-# the dead-zone test, and the last repeats it without the test.
+# Conversions of stage.sp, counted from 1. The first only warms the stages up, the eighth
+# holds the dead-zone test and the ninth repeats it without the test, and each conversion
+# beyond the range is followed by a repeat of an earlier one.
 CONVERSIONS = range(2, 14)
-REPEATS = {9: 2, 11: 3}
-TEST = 12
-QUIET = 13
+REPEATS = {11: 2, 13: 3}
+TEST = 8
+QUIET = 9
 
 # A conversion counts in the fits of a stage when its ideal residue lies in the range
 RANGE = (0.25, 1.55)
@@ -85,7 +85,7 @@ def fit(points):
     return solve([[ideal, 1.0] for ideal, _ in points], [error for _, error in points])
 
 
-def conversions(data, threshold, stage):
+def conversions(data, threshold, stage, numbers=CONVERSIONS):
     """Sampled input, decision, ideal and read residue, and the amplification window, of
     each conversion of one stage."""
     name, source, residue, high, low, _, _, early, amplify = stage
@@ -94,7 +94,7 @@ def conversions(data, threshold, stage):
     _, handover = edges(data, "phi1e" if early == "phi2e" else "phi2e",
                         EDGE_START * 2 * threshold)
     results = {}
-    for conversion in CONVERSIONS:
+    for conversion in numbers:
         moment = nth(sampled, conversion + DELAYS[name], f"falling edges of v({early})")
         start = first_after(starts, moment, f"rising edge of v({amplify})")
         stop = first_after(handover, start, "next sampling edge")

@@ -61,10 +61,11 @@ The latency is therefore 4.5 clock periods from the sampling instant. A bench
 finds the code of a sample on the fifth rising edge after the falling edge that
 took it, and reads it a quarter period after that edge.
 
-The comparators change their outputs within about 1.5 ns after a clock edge and
-never in the last 1 ns before one, and they reset at least 1.5 ns after the edge
-that captures them. Every capture register therefore sees 1 ns of setup and
-1.5 ns of hold.
+The comparators change their outputs within their decision time after a clock
+edge (at most 3 ns, the comparator_decision row) and never in the last 1 ns
+before one, and they reset at least 1.5 ns after the edge that captures them.
+Every capture register therefore sees at least 1 ns of setup and 1.5 ns of
+hold.
 
 Registers
 ---------
@@ -125,25 +126,36 @@ Feed the inputs through ``adc_bridge`` and take the outputs back through
 Checking
 --------
 
-``make test-logic`` runs ``tests/correction_tb.sv`` in Icarus. The testbench
-drives every comparator line with its decision during the half period before
-its capture edge, changing it 0.1 ns to 1.5 ns after a clock edge, and with
-random values or the comparators' reset state during the other half period. It
-holds the inputs unknown under reset at power-up, releases reset at several
-points of the clock cycle, asserts it in both clock phases, and runs at 5 MHz
-and 10 MHz. A quarter period after every rising edge it compares ``valid`` and
-``dout`` with its own model of the pipeline, and it counts any unknown output.
-It prints ``failures`` and ``unknown_outputs`` and exits non-zero when a check
-fails.
+``make test-logic`` and the logic bench of ``signoff/thrush_ring.toml`` run
+``benches/logic.py``. It compiles two testbenches with Icarus, runs them, and
+prints ``failures`` (the sum of both) and ``unknown_outputs``. It exits non-zero
+without figures when a compile or a run fails or ends early.
 
-====================  ======
-Result (last run)     Value
-====================  ======
-codes compared        2283
-checks under reset    15
-failures              0
-unknown outputs       0
-====================  ======
+- ``benches/logic_tb.sv`` drives the real-number model, with the ideal parameter
+  file ``tests/cases/model_ideal.txt``, so that the whole path from ``vin`` to
+  ``dout`` is checked. It applies every code centre, both sides of every code
+  edge, the ends of the range and levels beyond them up to the rails, and 1000
+  random levels. It checks ``dout`` against floor((vin - 0.3 V) / LSB), limited
+  to 0 to 255, a quarter period after the fifth rising edge, and ``valid``
+  against the time of the last release. Reset is asserted and released in both
+  clock phases and 1 ns from both kinds of edge, at 5 MHz and at 10 MHz. After
+  the first assertion, any unknown output counts in ``unknown_outputs``.
+- ``tests/correction_tb.sv`` drives the comparator lines directly, with random
+  and illegal patterns, flash bubbles and random values in the half period
+  before each capture, from a power-up with unknown inputs, at 5 MHz and then
+  10 MHz. It checks every valid code against its own sum of the decisions.
+
+The planted fault ``fault_logic`` takes stage 3 from one clock too early in its
+delay line. Both testbenches catch it.
+
+Implementation
+--------------
+
+``flow/run.sh`` takes ``correction`` through the kit's stock OpenROAD flow on
+sky130hd (``flow/config.mk``, ``flow/constraint.sdc``) at 10 MHz, the fastest
+clock of the converter, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+-40 C) libraries and a derate of 5 % on every delay. The logic bench's and the
+flow's figures are in the datasheet.
 
 Reading codes in a bench
 ------------------------

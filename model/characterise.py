@@ -28,6 +28,11 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+STOP = re.compile(r"tstop=\{[0-9.]+\*tclk\}")
+
+# The stage deck's conversions up to the quiet repeat of the dead-zone test are enough, and
+# stage 6 has amplified the last of them 3 periods after it was sampled
+STAGE_STOP = QUIET + 3.05
 
 
 def environment(name):
@@ -82,21 +87,27 @@ def flatten(path, cells):
     return lines
 
 
-def deck(bench, seed, folder):
-    """A bench deck ready to run at the corner: title, models, cells, then the bench."""
+def deck(bench, seed, folder, stop=None):
+    """A bench deck ready to run at the corner: title, models, cells, then the bench, ending
+    after stop clock periods when given."""
     netlist = environment("SIGNOFF_NETLIST")
     lines = flatten(os.path.join(ROOT, bench), subckts(netlist))
+    if stop is not None:
+        found = [index for index, line in enumerate(lines) if STOP.search(line)]
+        if len(found) != 1:
+            raise InputError(f"{bench} sets tstop in {len(found)} lines, one needed")
+        lines[found[0]] = STOP.sub(f"tstop={{{stop}*tclk}}", lines[found[0]])
     with open(os.path.join(folder, "header.spice"), "w") as handle:
         handle.write(header(seed))
     return "\n".join([lines[0], ".include header.spice", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def simulate(bench, folder, seed=None):
+def simulate(bench, folder, seed=None, stop=None):
     """Run one bench deck with ngspice in its own folder, and return its log."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as handle:
-        handle.write(deck(bench, seed, folder))
+        handle.write(deck(bench, seed, folder, stop))
     print(f"characterise: ngspice {bench}{'' if seed is None else f', mismatch seed {seed}'}",
           flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -154,7 +165,7 @@ def stage_parameters(path):
     parameters, notes = {}, []
     for stage in STAGES:
         name = stage[0]
-        results = conversions(data, threshold, stage)
+        results = conversions(data, threshold, stage, range(2, QUIET + 1))
 
         # Dead zone and rest point from the charge ramp and its quiet repeat
         try:
@@ -215,7 +226,7 @@ def write(path, parameters, lines):
 def characterise(folder, seed):
     """Run the stage, comparator offsets and noise decks at the corner and return the
     model's parameters and the notes on what could not be read."""
-    simulate("benches/stage.sp", os.path.join(folder, "stage"), seed)
+    simulate("benches/stage.sp", os.path.join(folder, "stage"), seed, STAGE_STOP)
     parameters, notes = stage_parameters(os.path.join(folder, "stage", "stage.txt"))
 
     log = simulate("benches/comparator_offsets.sp", os.path.join(folder, "comparators"), seed)

@@ -20,8 +20,8 @@ COLUMNS = (["vin"] + RESIDUES + ["phi1", "phi2", "phi1e", "phi2e", "vdd"]
 VREFP, VCM, VREFN = 1.4996, 0.9003, 0.3004
 
 # Levels of stage.sp, conversion 1 first; the last repeats the dead-zone test without it
-LEVELS = [0.9, 0.300, 1.500, 0.745, 0.755, 1.045, 1.055, 0.2, 0.300, 1.6, 1.500, 0.9, 0.9]
-TEST = 12
+LEVELS = [0.9, 0.300, 1.500, 0.745, 0.755, 1.045, 1.055, 0.9, 0.9, 0.2, 0.300, 1.6, 1.500]
+TEST = 8
 
 # Known answers of each stage: gain error, residue offset in V, dead zone and rest point in V
 GAINS = [-0.0010, 0.0008, -0.0030, 0.0015, -0.0012, 0.0020]
@@ -156,7 +156,7 @@ def expected(gains=GAINS, offsets=OFFSETS, extra=None):
             changes[(index, conversion)] = error
             held = min(max(ideal + error, 0.0), 1.8)
     recovery = max(1000 * abs(changes[(index, repeat)] - changes[(index, original)])
-                   for index in range(len(STAGES)) for repeat, original in ((9, 2), (11, 3)))
+                   for index in range(len(STAGES)) for repeat, original in ((11, 2), (13, 3)))
     return worst, recovery
 
 
@@ -195,7 +195,7 @@ class StageFiguresTest(ScriptCase):
     def test_conversion_lines(self):
         self.figures_of()
         self.assertIn("stage1 conversion 2: input 0.3 V, decision -1", self.output)
-        self.assertIn("stage1 conversion 8: input 0.2 V, decision -1", self.output)
+        self.assertIn("stage1 conversion 10: input 0.2 V, decision -1", self.output)
         self.assertIn("beyond the range", self.output)
         self.assertNotIn("conversion 1:", self.output)
 
@@ -218,7 +218,7 @@ class StageFiguresTest(ScriptCase):
                 self.assertAlmostEqual(figures["deadzone_max_mv"], 0.7, places=4)
 
     def test_recovery_in_both_orders(self):
-        for extra in ((0, 9, 0.25), (5, 11, -0.25)):
+        for extra in ((0, 11, 0.25), (5, 13, -0.25)):
             with self.subTest(extra=extra):
                 figures = self.figures_of(extra=extra)
                 self.assertAlmostEqual(figures["recovery_mv"], 0.25, places=3)

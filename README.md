@@ -107,9 +107,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 `signoff help`). Only a run that ends in SIGNOFF PASS is signed off. A run that ends in
 SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
 It also needs ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, Magic and Netgen
-(which `signoff` runs for DRC, LVS and extraction), the SKY130 kit under `$PDK_ROOT`, GNU make
-and Python 3.11 or later with the `klayout` module, which draws the stage-1 layout.
-`make plots` and `make layout-plot` also need matplotlib and the `klayout` command.
+(which `signoff` runs for DRC, LVS and extraction), Yosys and OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME` (for the correction logic's flow), the SKY130 kit under
+`$PDK_ROOT`, GNU make and Python 3.11 or later with the `klayout` module, which draws the
+stage-1 layout. `make plots`, `make linearity` and `make layout-plot` also need matplotlib
+and the `klayout` command.
 
 ## Commands
 
@@ -121,13 +123,20 @@ Draw stage 1 into `build/layout/stage1.gds`:
 
     make layout
 
-Run the short benches once at the fourteen crossed corners and write their record into
-`doc/crossed.rst` (about 120 CPU-minutes and 20 minutes on eight cores, outside CI):
+Run the short benches once at the fourteen crossed corners and write their record,
+"Crossed corners", into `doc/` (about 120 CPU-minutes and 20 minutes on eight cores, outside
+CI):
 
     make crossed
 
-Run the tests (the measurement scripts' tests, the logic self-check, and `signoff run` on
-each configuration, followed by the open items):
+Characterise the four corners with the model bench, then run the model's 65536-sample sine
+histogram and its frequency and amplitude sweeps, and write the record "Model linearity"
+into `doc/` with its two plots (about 20 CPU-minutes, outside CI):
+
+    make linearity
+
+Run the tests (the measurement scripts' tests, the logic benches, and `signoff run` on each
+configuration, followed by the open items):
 
     make test
 
@@ -144,8 +153,10 @@ Print a run's rows at every corner as a Markdown table (`--rst` gives a list-tab
 | `netlist/` | one SPICE subcircuit a block |
 | `layout/` | klayout.db script that draws stage 1 |
 | `rtl/` | correction logic and its d_cosim wrapper |
-| `benches/` | ngspice decks of the rows and their post scripts |
+| `model/` | real-number model of the converter and the script that characterises its parameters |
+| `flow/` | the correction logic's OpenROAD flow setup and the script that runs it |
+| `benches/` | ngspice decks of the rows and their post scripts, the model, agreement and logic benches |
 | `signoff/` | configurations (the converter, the drawn stage 1, the crossed corners), the locked limits and the open items |
-| `scripts/` | datasheet plots, the layout picture, the crossed-corner record and the results table |
-| `tests/` | tests of the post scripts and the logic self-check; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
-| `doc/` | datasheet, design notes, design review, design failures, attempts and CPU time |
+| `scripts/` | datasheet plots, the layout picture, the crossed-corner and linearity records and the results table |
+| `tests/` | tests of the measurement scripts and the correction logic's pattern testbench; `tests/cases/` holds their inputs, `tests/faults/` the planted faults |
+| `doc/` | datasheet, design notes, model note, design review, design failures, attempts, records and CPU time |
