@@ -6,6 +6,9 @@
 .param vdd=1.8 fclk=5e6
 .param tclk={1/fclk} tstop={5.75*tclk}
 
+* KLU solves this deck faster than the default solver
+.option klu
+
 * supply, references through 100 Ohm
 vvdd vdd 0 {vdd}
 vvrefp refp_src 0 1.5

@@ -1,6 +1,9 @@
 * Converter start-up from a supply ramp
 .param vdd=1.8 fclk=5e6
 .param tclk={1/fclk} lsb={1.2/256} tstop={16*tclk}
+
+* KLU solves this deck faster than the default solver
+.option klu
 * the supply is within 1 % of its final value at 0.99 us, and edge 0 is the next rising clock
 * edge, at 5.5 periods
 .param tedge0={5.5*tclk}

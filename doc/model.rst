@@ -76,9 +76,11 @@ Characterisation
 ``model/characterise.py`` runs three decks at the corner through the models and cells that
 signoff supplies, each in its own folder:
 
-- the stage deck (``benches/stage.sp``), which converts 13 levels through all six stages.
-  For each stage the dead zone and rest point come from its charge-ramp test and quiet
-  repeat, read as in ``benches/stage_figures.py``. The residue errors of the conversions in
+- the stage deck (``benches/stage.sp``), which converts its levels through all six stages.
+  The characterisation stops it after the ninth conversion, the quiet repeat of the
+  dead-zone test, because the conversions beyond the range that follow only serve the
+  recovery row. For each stage the dead zone and rest point come from its charge-ramp test
+  and quiet repeat, read as in ``benches/stage_figures.py``. The residue errors of the conversions in
   range, with the dead zone undone, are fitted as ``a 2x - b dac + c``, and ``e`` and ``m``
   follow from (1 + e)(2 + m) = 2 (1 + a) and (1 + e)(1 + m) = 1 + b. The offset ``c`` less
   twice the rest point is the injection.

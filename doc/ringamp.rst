@@ -108,14 +108,14 @@ C_AZ                             4 units      auto-zero kT/C of 157 uV at 85 C. 
 Dead zone and rest point
 ------------------------
 
-The stage deck measures each stage's dead zone and rest point in its own loop. In its last
-conversion the loop has come to rest, and a bench current source pushes charge into the
+The stage deck measures each stage's dead zone and rest point in its own loop. In its eighth
+conversion, once the loop has come to rest, a bench current source pushes charge into the
 summing node and pulls it back, so that the node would ramp at about 50 uV/ns: up for 10 ns,
 down for 20 ns and up again. While the loop is inside its dead zone the summing node follows
 the ramp. Once the loop answers, the output moves and holds the node. The dead zone is the
-span of the summing node over the ramp, read against the same instants of a repeat of the
-conversion without the ramp. The rest point is the gate's level at the end of that repeat
-less its level at the end of auto-zero.
+span of the summing node over the ramp, read against the same instants of the ninth
+conversion, which repeats the eighth without the ramp. The rest point is the gate's level
+at the end of that repeat less its level at the end of auto-zero.
 
 Known limits of this cut
 ------------------------
