@@ -42,7 +42,7 @@ linearity: rtl layout
 	@# the sim exits non-zero when a corner misses; the record keeps the misses
 	-$(SIGNOFF) sim signoff/thrush_ring.toml model --corner $(CORNERS) --out build/model-corners -j 4
 	$(PYTHON) scripts/linearity.py --runs build/model-corners/spec/model --corners $(CORNERS) \
-		--run "make linearity of $$(date +%Y-%m-%d)"
+		--run "make linearity of $$(date +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)"
 
 # converter staircase at the typical corner
 staircase: rtl

@@ -1,15 +1,15 @@
 CPU time
 ========
 
-Every ngspice run uses one thread. ``make test`` runs the three configurations side by side
-on the 8-core machine: ``signoff/thrush_ring.toml`` on seven cores, ``signoff/stage1.toml``
-and ``signoff/crossed.toml`` on one each. The ``make test`` of 2026-12-20 took 19.2 minutes
-of wall time and 116 CPU-minutes of user time (``/usr/bin/time``). For its first 14 minutes
-a ``--schematic`` run of six benches shared the machine on two more cores, so the times
-below are somewhat longer than on an idle machine.
-
-A later ``.ci/run`` on a fresh clone, on the otherwise idle machine the same day, took
-15.4 minutes of wall time and 103 CPU-minutes of user time, with the same verdicts.
+Every ngspice run uses one thread, and the OpenROAD flow two. ``make test`` runs the three
+configurations side by side on the 8-core machine: ``signoff/thrush_ring.toml`` on eight
+jobs, ``signoff/stage1.toml`` and ``signoff/crossed.toml`` on one each, so the machine is
+oversubscribed while the crossed corners run. The ``make test`` of 2026-12-20 on commit
+7816978 took 26.5 minutes of wall time and 163 CPU-minutes of user time
+(``/usr/bin/time``), on an otherwise idle machine. The converter's configuration took 18.6
+minutes for its rows and 7.6 minutes for its three planted faults, and set the wall time.
+The crossed corners took 14.2 minutes and stage 1 1.2 minutes beside it. ``.ci/run`` runs
+the same ``make test`` after building from source, which adds about a minute.
 
 The times of single runs are wall times, read from the start and end stamps of each run's
 files in that ``make test``.
@@ -17,34 +17,58 @@ files in that ``make test``.
 ====================== ====== ============ ===================================================
 Bench                  Runs   Total (min)  Runs in the configuration
 ====================== ====== ============ ===================================================
-staircase              8      60.0         4 corners, 3 mismatch samples, 10 MS/s; 5.6 to 8.5
+staircase              8      40.8         4 corners, 3 mismatch samples, 10 MS/s; 4.4 to 5.5
                                            min each
-stability              9      13.0         4 corners, 5 mismatch samples
-stage                  4      12.6         4 corners, 3.0 to 3.4 min each
-startup                4      11.4         4 corners
-settling               9      7.7          4 corners, 5 mismatch samples
-bootstrap_check        4      2.1          4 corners
-comparator             30     1.7          30 samples at tt
-strongarm_timing       4      1.4          4 corners
-clock_check            4      0.8          4 corners
+agreement              4      30.9         4 corners; the stage deck to its ninth conversion,
+                                           the comparator offsets and noise decks and the
+                                           staircase deck, 7.6 to 7.9 min each
+stage                  4      19.4         4 corners, 4.6 to 5.1 min each
+model                  4      15.5         4 corners, with mismatch; 3.8 to 4.0 min each
+stability              9      12.4         4 corners, 5 mismatch samples
+startup                4      9.5          4 corners
+settling               9      8.6          4 corners, 5 mismatch samples
+flow                   1      2.2          the OpenROAD flow of the correction logic
+comparator             30     2.1          30 samples at tt
+bootstrap_check        4      2.0          4 corners
+strongarm_timing       4      1.2          4 corners
+clock_check            4      1.0          4 corners
 noise                  3      0.1          3 corners at 85 C
-fault vcp_load_unit    4      6.2          stability again at 4 corners on the patched copy
-stage1_settling        3      3.3          signoff/stage1.toml, 3 corners
-crossed rows           6      27.9         signoff/crossed.toml: stage 2, settling 3,
-                                           stability 1
+logic                  1      under 0.1    both logic testbenches in Icarus
+fault                  4      14.3         fault_circuit_model: the model bench again at 4
+                                           corners on the patched copy
+fault                  4      4.0          vcp_load_unit: stability again at 4 corners
+fault                  1      under 0.1    fault_logic: the logic bench on the patched copy
+stage1_settling        3      2.5          ``signoff/stage1.toml``, 3 corners
+crossed rows           6      28.4         ``signoff/crossed.toml``: stage 2 (10 min each at
+                                           fs and ff, 85 C, 1.7 V), settling 3, stability 1
 ====================== ====== ============ ===================================================
 
-The staircase is the longest single run, so the converter's configuration cannot end much
-before 9 minutes, and its 117 run-minutes with the fault on seven cores set the wall time.
-The spec check of ``signoff/thrush_ring.toml`` took 1035 s and its faults 104 s, and
-``signoff/crossed.toml`` ran alongside for 839 s on one core.
+signoff runs the faults after the rows, and the model bench of fault_circuit_model ran in
+two rounds of two corners, so the faults add about two model runs to the wall time.
 
-``make crossed`` is kept out of CI. On 2026-12-20 it ran the six short benches at the
-fourteen crossings in 120 run-minutes (the stage deck 60, stability 28, settling 12, the
-block benches 20) and 20.3 minutes of wall time at ``-j 6``.
+Four steps brought the converter's configuration from 31.8 minutes to 26.5 minutes of
+``make test`` once the model, agreement, logic and flow benches had joined it. The KLU solver
+runs the staircase, stage, start-up, stability and settling decks and the comparator offsets
+deck. In the staircase deck at tt it gave the same 20 codes and the same power to six digits
+in 3.5 minutes, where the earlier whole runs had taken 5.6 minutes and more with the default
+solver, and in the stage deck the same 72 decisions with figures
+that agree to five digits. In the settling and start-up decks at tt and ss_cold it gave the
+same figures. In the stability deck it moved the ringing at tt from 0.093 mV to 0.107 mV,
+because a peak-to-peak over 20 ns of a settled loop follows round-off at 10 uV. The stage
+deck holds its dead-zone test in its eighth and ninth conversions, so that the model's
+characterisation stops there, a quarter earlier than the whole deck. The comparator offsets
+deck starts its clock edge at 3 ns instead of 10 ns, from the same operating point, with the
+same trip levels at tt. And the converter's configuration runs on eight jobs instead of
+seven.
 
-Two steps were tried to save time. A 1 ns step in the staircase and start-up decks gave the
-same codes at tt in a sixth and a quarter less time, but was not kept, because the stages'
-redundancy would hide a comparator that resolved the wrong way near a threshold. A 0.2 ns
-step in the stage deck had done exactly that at ff_cold (see the design-failure note on the
-stage deck step), and the deck is back at 0.1 ns.
+``make crossed`` and ``make linearity`` are kept out of CI. On 2026-12-20 ``make crossed``
+ran the six short benches at the fourteen crossings in 120 run-minutes and 20.3 minutes of
+wall time at ``-j 6``, with the earlier stage deck. ``make linearity`` ran the model bench at
+the four corners in about 4 minutes of wall time at ``-j 4``, then the model's sweeps in
+under a minute.
+
+A 1 ns step in the staircase and start-up decks gave the same codes at tt in a sixth and a
+quarter less time, but was not kept, because the stages' redundancy would hide a comparator
+that resolved the wrong way near a threshold. A 0.2 ns step in the stage deck had done
+exactly that at ff_cold (see the design-failure note on the stage deck step), and the deck is
+back at 0.1 ns.

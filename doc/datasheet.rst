@@ -11,7 +11,12 @@ correction logic aligns and adds the redundant decisions. A real-number SystemVe
 of the whole converter, characterised from the circuit at each corner, is delivered for chip
 simulations.
 
-@RUN@
+Unless a line says otherwise, every figure here comes from the whole run ``signoff run
+signoff/thrush_ring.toml`` that ``make test`` made on 2026-12-20 on commit 7816978, which
+ended SIGNOFF OPEN. In that run every bench that holds stage 1 simulates its extracted
+layout (wiring capacitance from Magic), with stages 2 to 6 and the other blocks from their
+schematics. The model and agreement benches characterise that same circuit, and the block
+benches run on the schematics alone.
 
 Block diagram
 -------------
@@ -123,13 +128,481 @@ f    the correction logic's routed layout from the OpenROAD flow
 Rows in bold miss their limit somewhere or have no figure, and each stands in
 ``signoff/pending`` with its reason.
 
-@SUMMARY@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - From
+   * - staircase_typical
+     - at most 1 LSB
+     - 1
+     - 1
+     - 1
+     - x
+   * - staircase
+     - at most 1 LSB
+     - 0
+     - 1
+     - 1
+     - x
+   * - staircase_10msps
+     - at most 1 LSB
+     - 1
+     - 1
+     - 1
+     - x
+   * - staircase_mismatch
+     - at most 1 LSB
+     - 0
+     -
+     - 1
+     - x
+   * - power
+     - at most 2.2 mW
+     - 1.08
+     - 1.08
+     - 1.08
+     - x
+   * - **settling**
+     - at most 1.2 mV
+     - 0.0434
+     - 0.0456
+     - 1.22
+     - x
+   * - **settling_mismatch**
+     - at most 1.2 mV
+     - 0.634
+     -
+     - 2.83
+     - x
+   * - noise
+     - at most 350 uV
+     - 257
+     - 267
+     - 294
+     - x
+   * - comparator_offset
+     - at most 20 mV
+     - 8.41
+     - 8.41
+     - 8.41
+     - s
+   * - stability
+     - at most 1 mV
+     - 0.0856
+     - 0.107
+     - 0.147
+     - x
+   * - **stability_mismatch**
+     - at most 1 mV
+     - 0.2
+     -
+     - 2.26
+     - x
+   * - startup
+     - at most 8 cycles
+     - 5
+     - 5
+     - 5
+     - x
+   * - model_sndr
+     - at least 46 dB
+     - 48.7
+     - 48.9
+     - 49.1
+     - m
+   * - model_agreement
+     - at most 1 LSB
+     - 0
+     - 0
+     - 1
+     - x+m
+   * - logic_bench
+     - at most 0 failures
+     - 0
+     - 0
+     - 0
+     - r
+   * - logic_reset
+     - at most 0 outputs
+     - 0
+     - 0
+     - 0
+     - r
+   * - flow_setup_slack
+     - at least 0 ns
+     - 28.5
+     - 28.5
+     - 28.5
+     - f
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.201
+     - 0.201
+     - 0.201
+     - f
+   * - flow_violations
+     - at most 0 violations
+     - 0
+     - 0
+     - 0
+     - f
+   * - residue_spread
+     - at most 4 mV
+     - 0.537
+     - 1.81
+     - 3.35
+     - x
+   * - **stage_gain_error**
+     - at most 0.2 %
+     - 0.124
+     - 0.127
+     - 0.281
+     - x
+   * - **stage_offset**
+     - at most 0.5 mV
+     - 1.55
+     - 2.51
+     - 3.86
+     - x
+   * - **stage_deadzone**
+     - at most 1 mV
+     - 0.23
+     - 0.23
+     - 0.384; no value at ss_hot
+     - x
+   * - **stage_recovery**
+     - at most 0.5 mV
+     - 0.203
+     - 0.203
+     - 0.546
+     - x
+   * - noise_amplifier_share
+     - at least 10 uV
+     - 151
+     - 185
+     - 233
+     - x
+   * - clock_gap
+     - 1.5 to 4 ns
+     - 1.73
+     - 2.25
+     - 3.07
+     - s
+   * - clock_early_lead_min
+     - at least 1 ns
+     - 1.16
+     - 1.56
+     - 2.17
+     - s
+   * - clock_early_lead_max
+     - at most 2.5 ns
+     - 1.16
+     - 1.56
+     - 2.17
+     - s
+   * - clock_edges
+     - at most 1 ns
+     - 0.421
+     - 0.497
+     - 0.622
+     - s
+   * - clock_power
+     - at most 100 uW
+     - 58.7
+     - 58.7
+     - 58.7
+     - s
+   * - bootstrap_ron
+     - at most 500 Ohm
+     - 135
+     - 204
+     - 286
+     - s
+   * - comparator_decision
+     - at most 3 ns
+     - 0.905
+     - 1.2
+     - 2.4
+     - s
+   * - comparator_kickback
+     - at most 1 fC
+     - 0.766
+     - 0.861
+     - 0.916
+     - s
+   * - ladder_current
+     - at most 5 uA
+     - 3.02
+     - 3.49
+     - 4.08
+     - s
 
 Each row at each corner, in the same run:
 
-@CORNERS@
+.. list-table::
+   :header-rows: 1
 
-@NOTES@
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Samples
+   * - staircase_typical
+     - at most 1 LSB
+     - 1 x
+     -
+     -
+     -
+     -
+   * - staircase
+     - at most 1 LSB
+     - 1 x
+     - 1 x
+     - 0 x
+     - 1 x
+     -
+   * - staircase_10msps
+     - at most 1 LSB
+     - 1 x (fclk=1e+07)
+     -
+     -
+     -
+     -
+   * - staircase_mismatch
+     - at most 1 LSB
+     -
+     -
+     -
+     -
+     - 0 x to 1 x, 3 at ss_hot
+   * - power
+     - at most 2.2 mW
+     - 1.08 x
+     -
+     -
+     -
+     -
+   * - **settling**
+     - at most 1.2 mV
+     - 0.0456 x
+     - 1.22 x
+     - 1.18 x
+     - 0.0434 x
+     -
+   * - **settling_mismatch**
+     - at most 1.2 mV
+     -
+     -
+     -
+     -
+     - 0.634 x to 2.83 x, 5 at ss_hot
+   * - noise
+     - at most 350 uV
+     - 267 x (temp=85)
+     - 294 x (temp=85)
+     -
+     - 257 x (temp=85)
+     -
+   * - comparator_offset
+     - at most 20 mV
+     - 8.41 s (sigma of 30 samples)
+     -
+     -
+     -
+     -
+   * - stability
+     - at most 1 mV
+     - 0.107 x
+     - 0.139 x
+     - 0.147 x
+     - 0.0856 x
+     -
+   * - **stability_mismatch**
+     - at most 1 mV
+     -
+     -
+     -
+     -
+     - 0.2 x to 2.26 x, 5 at ss_cold
+   * - startup
+     - at most 8 cycles
+     - 5 x
+     - 5 x
+     - 5 x
+     - 5 x
+     -
+   * - model_sndr
+     - at least 46 dB
+     - 48.9 m
+     - 49.1 m
+     - 49.1 m
+     - 48.7 m
+     -
+   * - model_agreement
+     - at most 1 LSB
+     - 0 x+m
+     - 1 x+m
+     - 1 x+m
+     - 1 x+m
+     -
+   * - logic_bench
+     - at most 0 failures
+     - 0 r
+     -
+     -
+     -
+     -
+   * - logic_reset
+     - at most 0 outputs
+     - 0 r
+     -
+     -
+     -
+     -
+   * - flow_setup_slack
+     - at least 0 ns
+     - 28.5 f
+     -
+     -
+     -
+     -
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.201 f
+     -
+     -
+     -
+     -
+   * - flow_violations
+     - at most 0 violations
+     - 0 f
+     -
+     -
+     -
+     -
+   * - residue_spread
+     - at most 4 mV
+     - 1.81 x
+     - 0.603 x
+     - 0.537 x
+     - 3.35 x
+     -
+   * - **stage_gain_error**
+     - at most 0.2 %
+     - 0.127 x
+     - 0.195 x
+     - 0.124 x
+     - 0.281 x
+     -
+   * - **stage_offset**
+     - at most 0.5 mV
+     - 2.51 x
+     - 2.07 x
+     - 1.55 x
+     - 3.86 x
+     -
+   * - **stage_deadzone**
+     - at most 1 mV
+     - 0.23 x
+     - no value
+     - 0.384 x
+     - 0.339 x
+     -
+   * - **stage_recovery**
+     - at most 0.5 mV
+     - 0.203 x
+     - 0.375 x
+     - 0.546 x
+     - 0.367 x
+     -
+   * - noise_amplifier_share
+     - at least 10 uV
+     - 185 x (temp=85)
+     - 233 x (temp=85)
+     -
+     - 151 x (temp=85)
+     -
+   * - clock_gap
+     - 1.5 to 4 ns
+     - 2.25 s
+     - 3.07 s
+     - 3 s
+     - 1.73 s
+     -
+   * - clock_early_lead_min
+     - at least 1 ns
+     - 1.56 s
+     - 2.17 s
+     - 2.04 s
+     - 1.16 s
+     -
+   * - clock_early_lead_max
+     - at most 2.5 ns
+     - 1.56 s
+     - 2.17 s
+     - 2.04 s
+     - 1.16 s
+     -
+   * - clock_edges
+     - at most 1 ns
+     - 0.497 s
+     - 0.592 s
+     - 0.622 s
+     - 0.421 s
+     -
+   * - clock_power
+     - at most 100 uW
+     - 58.7 s
+     -
+     -
+     -
+     -
+   * - bootstrap_ron
+     - at most 500 Ohm
+     - 204 s
+     - 286 s
+     - 233 s
+     - 135 s
+     -
+   * - comparator_decision
+     - at most 3 ns
+     - 1.2 s
+     - 1.36 s
+     - 2.4 s
+     - 0.905 s
+     -
+   * - comparator_kickback
+     - at most 1 fC
+     - 0.861 s
+     - 0.783 s
+     - 0.766 s
+     - 0.916 s
+     -
+   * - ladder_current
+     - at most 5 uA
+     - 3.49 s
+     - 3.02 s
+     - 3.16 s
+     - 4.08 s
+     -
+
+At tt, ss_hot and ff_cold every staircase level reads one code below ideal, and at ss_cold
+every level is exact. The whole transfer is shifted, because every ring amplifier rests
+0.4 mV to 3.5 mV below the level at which it was auto-zeroed (row stage_offset), which adds
+up to more than half an LSB at the input. The staircase row allows 1 LSB and is met at every
+corner and in each of the three mismatch samples.
+
+The model reproduces that shift. On the 20 staircase levels its codes equal the transistors'
+at tt and differ by one code at 1 level at ss_hot, 6 at ss_cold and 11 at ff_cold (row
+model_agreement). At ff_cold the model reads one code lower at the bottom of the range and one
+code higher at the top, so its transfer is about 0.8 % steeper than the transistors'.
 
 Power
 -----
@@ -138,7 +611,11 @@ The power counts the supply and the three reference pins over the 20 conversions
 staircase run, at 5 MS/s unless marked. The correction logic runs in Icarus in those runs, so
 its power is not in these figures. It is given under Correction logic below.
 
-@POWER@
+=============== ============ ============ ============ ============ ============
+Netlist         tt (mW)      ss_hot (mW)  ss_cold (mW) ff_cold (mW) tt, 10 MS/s
+=============== ============ ============ ============ ============ ============
+Extracted       1.08         0.69         0.37         2.02         1.12
+=============== ============ ============ ============ ============ ============
 
 Noise
 -----
@@ -147,7 +624,15 @@ The input-referred noise is an estimate, because ngspice has no periodic noise a
 amplifier's share comes from ``.noise`` on the extracted stage 1 held in amplification, and
 the sampling and auto-zero shares are kT/C of the MIM capacitors at the corner.
 
-@NOISE@
+At 85 C, in uV rms at the input:
+
+========== ============ ============ ============ ============
+Corner     Amplifier    Sampling     Auto-zero    Total
+========== ============ ============ ============ ============
+tt         185          111          157          267
+ss_hot     233          103          146          294
+ff_cold    151          120          170          257
+========== ============ ============ ============ ============
 
 Linearity and spectra
 ---------------------
@@ -156,19 +641,83 @@ DNL, INL and the SNDR sweeps come from the model, with parameters characterised 
 corner. The model bench (row model_sndr) converts a coherent 1024-point sine at 2.495 MHz,
 0.5 dB below full scale, on a mismatch sample drawn from seed 1.
 
-@LINEARITY@
+At each corner, in the same run (model bench with mismatch from seed 1; agreement without
+mismatch):
+
+========== ========== ========== ======== ========== ========== ==========
+Corner     SNDR (dB)  SFDR (dB)  ENOB     Noise (uV) No dead    Agreement
+                                                     zone read  (LSB)
+========== ========== ========== ======== ========== ========== ==========
+tt         48.86      67.0       7.82     267        0          0
+ss_hot     49.11      65.6       7.87     285        2          1
+ss_cold    49.06      68.3       7.86     299        0          1
+ff_cold    48.66      62.3       7.79     255        0          1
+========== ========== ========== ======== ========== ========== ==========
+
+"No dead zone read" counts the stages whose dead-zone test saw no answer in the model's
+characterisation, which the model then takes without a dead zone. At ss_hot these are
+stages 5 and 6 (the stage_deadzone row).
+
+DNL and INL come from a 65536-sample sine histogram of the model at each corner, with the
+code edges taken from the cumulative histogram and the INL against the straight line through
+the first and last inner code. They were made by ``make linearity`` on 2026-12-20 from the
+same commit, whose model bench ran again at the four corners for it:
+
+========== ============ ============ ============ ============
+Corner     DNL min      DNL max      INL min      INL max
+========== ============ ============ ============ ============
+tt               -0.267       +0.127       -0.204       +0.210
+ss_hot           -0.141       +0.120       -0.074       +0.115
+ss_cold          -0.284       +0.192       -0.147       +0.172
+ff_cold          -0.385       +0.142       -0.301       +0.325
+========== ============ ============ ============ ============
+
+The SNDR stays within 0.3 dB of its value at 2.495 MHz from 15 kHz up, because the model has
+no input bandwidth, and it falls with the input amplitude as the quantisation noise stays. The
+record "Model linearity" holds both sweeps at every corner.
 
 10 MS/s
 -------
 
 At 10 MHz the staircase runs at the typical corner only, as a stretch row
-(staircase_10msps). @TENMSPS@ The correction logic is timed at 10 MHz in the flow. The
+(staircase_10msps). Its worst code error is 1 LSB and the converter draws 1.12 mW there. The correction logic is timed at 10 MHz in the flow. The
 model has no limit of its own on the clock rate, because it does not model settling.
 
 Correction logic
 ----------------
 
-@LOGIC@
+The correction logic aligns and adds the decisions (its design note, "Correction logic",
+gives the registers and the capture edges). Its two testbenches ran in Icarus in the same
+run:
+
+=================================================== ==========
+Testbench                                           Result
+=================================================== ==========
+Model-driven testbench, codes checked               4260
+Model-driven testbench, states checked under reset  49
+Decision-pattern testbench, codes checked           1696
+Failures (row logic_bench)                          0
+Unknown outputs after reset (row logic_reset)       0
+=================================================== ==========
+
+The logic went through the kit's stock OpenROAD flow on sky130hd at 10 MHz, the fastest clock
+of the converter, with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries
+and a 5 % derate on every delay. The figures come from the flow's reports in the same run:
+
+=================================================== ==========
+Figure                                              Value
+=================================================== ==========
+Worst setup or recovery slack, slow corner          28.5 ns
+Worst hold or removal slack, fast corner            0.20 ns
+Routing and antenna violations                      0
+Standard-cell area (168 cells, 51 flip-flops)       2071 um2
+Power at 10 MHz, slow corner                        33 uW
+Power at 10 MHz, fast corner                        49 uW
+=================================================== ==========
+
+The power is OpenSTA's estimate with its default activity (every input toggling at a tenth of
+the clock rate) and no activity file, so it is an estimate. Leakage is negligible, so the
+power at 5 MHz is about half. The area counts the 48 tap cells and no fill.
 
 Using the model
 ---------------
@@ -197,7 +746,31 @@ Stages
 The stage deck (``benches/stage.sp``) runs the six stages, each loaded by the next, over 13
 conversions. Its figures at each corner, with stage 1 extracted:
 
-@STAGES@
+================ ========== ========== ========== ==========
+Stage            tt         ss_hot     ss_cold    ff_cold
+================ ========== ========== ========== ==========
+Gain error (%)
+1                -0.127     -0.061     -0.029     -0.271
+2                -0.097     -0.060     -0.053     -0.197
+3                -0.111     -0.082     -0.057     -0.280
+4                -0.112     -0.012     -0.045     -0.281
+5                -0.050     -0.058     -0.064     -0.261
+6                +0.113     +0.195     +0.124     -0.147
+Rest point (mV)
+1                -2.37      -1.01      -1.50      -3.45
+2                -1.78      -1.41      -1.41      -0.79
+3                -1.64      -0.51      -1.15      -0.56
+4                -1.71      -1.26      -1.29      -0.47
+5                -1.60      none       -1.14      -0.47
+6                -1.59      none       -1.19      -0.36
+Dead zone (mV)
+1                0.21       0.34       0.38       0.34
+2                0.16       0.20       0.24       0.24
+3                0.21       0.28       0.22       0.26
+4                0.21       0.36       0.22       0.26
+5                0.21       none       0.21       0.26
+6                0.23       none       0.34       0.25
+================ ========== ========== ========== ==========
 
 The rest point is the amplifier's gate (g) at the end of a quiet conversion less its level
 at the end of auto-zero. The dead zone is the span of the summing node over which a slow
@@ -208,7 +781,35 @@ note).
 Extracted and schematic
 -----------------------
 
-@SCHEMATIC@
+The schematic figures come from ``signoff sim signoff/thrush_ring.toml staircase settling
+stage stability noise startup --schematic --samples 0`` of 2026-12-20 on commit 17f81ad,
+which simulates the schematic of stage 1 in place of its layout. The extracted figures beside
+them are from the whole run on that commit. Both ran the same circuits as above with the
+earlier benches (a stage deck of stages 1, 2, 3 and a stage-6 build, and the default solver
+in every deck), so the stage figures here differ from the stage table above. That schematic
+carries no wire load, because the drawn stage 1 must match it in LVS. Mismatch samples were
+not run on the schematic.
+
+=========================== ======== =============== =============== =============== ===============
+Figure                      Limit    tt              ss_hot          ss_cold         ff_cold
+                                     (x / s)         (x / s)         (x / s)         (x / s)
+=========================== ======== =============== =============== =============== ===============
+Staircase error (LSB)       1        1 / 1           1 / 1           0 / 0           1 / 1
+Settling at 40 ns (mV)      1.2      0.046 / 0.043   1.22 / 0.82     1.18 / 0.99     0.043 / 0.049
+Residue spread (mV)         4        1.81 / 1.21     0.60 / 0.48     0.54 / 0.45     3.35 / 2.83
+Ringing (mV)                1        0.093 / 0.146   0.139 / 0.138   0.147 / 0.203   0.086 / 0.064
+Noise at 85 C (uV)          350      267 / 291       294 / 330                       257 / 264
+Stage gain error (%)        0.2      0.128 / 0.118   0.081 / 0.071   0.060 / 0.065   0.279 / 0.280
+Stage offset (mV)           0.5      2.51 / 2.19     2.06 / 1.90     1.54 / 1.31     3.86 / 3.36
+Dead zone, widest (mV)      1        0.22 / 0.23     none / none     0.35 / 0.35     0.30 / 0.27
+Recovery (mV)               0.5      0.10 / 0.10     0.17 / 0.12     0.59 / 0.44     0.32 / 0.35
+Start-up (cycles)           8        5 / 5           5 / 5           5 / 5           5 / 5
+=========================== ======== =============== =============== =============== ===============
+
+The extracted stage 1 settles more slowly at both ss corners, because its output and its
+sampling plates carry the wiring that the schematic leaves out. At ss_hot that moves the
+settling figure from 0.82 mV to 1.22 mV, over the 1.2 mV limit. The power on the schematic
+was within 0.02 mW of the extracted figures at every corner.
 
 Plots
 -----

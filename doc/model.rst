@@ -65,8 +65,9 @@ stageN_cap_mismatch              m of stage N
 stageN_rest                      rest point of stage N at its summing node
 stageN_injection                 the residue offset that the rest point does not explain
 stageN_deadzone                  dead zone of stage N at its summing node
-stageN_hi_offset, stageN_lo_offset  trip level of the upper and lower comparator of stage N
-                                 against its tap, referred to the stage input
+stageN_hi_offset                 trip level of the upper comparator of stage N against its
+                                 tap, referred to the stage input
+stageN_lo_offset                 the same for the lower comparator
 flashN_offset                    trip level of flash comparator N against its tap
 ================================ ==============================================================
 

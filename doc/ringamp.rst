@@ -121,30 +121,31 @@ Known limits of this cut
 ------------------------
 
 The figures below come from the whole run ``signoff run signoff/thrush_ring.toml`` that
-``make test`` made on 2026-12-20, with stage 1 extracted, and from the crossed-corner record
-of the same day. Each miss stands in ``signoff/pending``.
+``make test`` made on 2026-12-20 on commit 7816978, with stage 1 extracted, and from the
+crossed-corner record of the same day. Each miss stands in ``signoff/pending``.
 
 The auto-zero stores the input inverter's trip point, not the whole amplifier's, so every
-loop comes to rest 0.5 mV to 3.5 mV below the level at which it was auto-zeroed. Referred to
+loop comes to rest 0.4 mV to 3.5 mV below the level at which it was auto-zeroed. Referred to
 the summing node, the stage offsets are 1.5 mV to 3.9 mV against the 0.5 mV of the error
 budget. Added up over the pipeline, they shift the transfer by more than half an LSB, and
 every staircase code reads one below ideal at tt, ss_hot and ff_cold.
 
-The gain near balance is finite, so the stage gain error is 0.28 % at ff_cold (stage 3),
-against 0.2 %, and 0.06 % to 0.13 % at the other corners.
+The gain near balance is finite, so the stage gain error is 0.28 % at ff_cold (stages 3 and
+4), against 0.2 %, and 0.12 % to 0.19 % at the other corners.
 
 At ss_hot the residue near 0.3 V approaches through a slow tail, with the output NMOS in
 weak inversion. Stage 1 is 1.22 mV from its final value 40 ns into amplification, against
-1.2 mV, and up to 2.54 mV in the worst of five mismatch samples. In the same tail the
-dead-zone test of stage 3 sees no answer, so the stage deck gives no dead zone for it there.
-At ss_cold the residue is still settling at the sampling instant, so the conversion after an
-input beyond the range differs by 0.59 mV from one after an input inside it.
+1.2 mV, and up to 2.83 mV in the worst of five mismatch samples. In the same tail the
+dead-zone tests of stages 5 and 6 see no answer, so the stage deck gives no dead zone for
+them there. At ss_cold the residue is still settling at the sampling instant, so the
+conversion after an input beyond the range differs by 0.55 mV from one after an input inside
+it.
 
-Where the loop answers, the dead zone is 0.16 mV to 0.48 mV at the summing node. Under
+Where the loop answers, the dead zone is 0.16 mV to 0.38 mV at the summing node. Under
 mismatch at ss_cold one sample of five leaves stage 2 without a dead zone, and it rings by
 2.26 mV.
 
 Off the locked corners the rest point and the dead zone follow the balance of NMOS and PMOS.
-At fs, 85 C and 1.7 V the slow output PMOS cannot pull the loop back in time: settling is
-8.9 mV, the gain error 1.63 % and the ringing 1.65 mV. The sf and ff crossings at 1.7 V also
-miss settling or gain. Every attempt that moved these figures is in the attempts record.
+At fs, 85 C and 1.7 V the slow output PMOS cannot pull the loop back in time: in the
+crossed run of the same ``make test`` settling is 9.3 mV, the gain error 1.67 % and the
+ringing 1.65 mV. The sf and ff crossings at 1.7 V also miss settling or gain. Every attempt that moved these figures is in the attempts record.

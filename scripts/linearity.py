@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import sys
+import textwrap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -94,7 +95,8 @@ def run_corner(corner, parameters, folder):
 
 def record(results, misses, run, path):
     """The linearity record in reStructuredText."""
-    lines = ["Model linearity", "===============", "",
+    lines = ["Model linearity", "===============", ""]
+    lines += textwrap.wrap(
              f"These figures come from the real-number model, with parameters characterised at "
              f"each corner by the model bench ({run}). They are not from the transistors. The "
              f"histogram holds {HISTOGRAM_POINTS} conversions of a sine that overdrives the "
@@ -103,8 +105,9 @@ def record(results, misses, run, path):
              f"and 255. The code edges come from the cumulative histogram, so DNL is against the "
              f"mean code width and INL against the straight line through the first and last "
              f"inner code (end-point INL). Both leave out the converter's offset and gain "
-             f"error.", "",
-             "Linearity", "---------", "",
+             f"error.".replace(" %", "\u00a0%"), 92)
+    lines = [line.replace("\u00a0", " ") for line in lines]
+    lines += ["", "Linearity", "---------", "",
              "========== ============ ============ ============ ============",
              "Corner     DNL min      DNL max      INL min      INL max",
              "========== ============ ============ ============ ============"]

@@ -187,8 +187,21 @@ def summary(corners, rows, values, run):
         found = [(split_where(where, corners, name), value) for (row_name, where), (value, _)
                  in values.items() if row_name == name]
         if not found:
-            cells = [cell for cell in unjudged(run, row, corners) if cell]
-            lines.append(([name, limit_text(row), "", cells[0] if cells else "not run", "", ""], True))
+            # Take the figures that the bench printed, and name the corners without one
+            printed, missing = {}, []
+            for corner, text in zip(corners, unjudged(run, row, corners)):
+                if text and text[0] in "-+0123456789.":
+                    printed[corner] = text.split()
+                elif text:
+                    missing.append(f"{text} at {corner}")
+            if not printed:
+                lines.append(([name, limit_text(row), "", "; ".join(missing) or "not run", "", ""], True))
+                continue
+            numbers = [float(value) for value, _ in printed.values()]
+            typical = f"{float(printed[corners[0]][0]):.3g}" if corners[0] in printed else ""
+            source = next(iter(printed.values()))[1]
+            lines.append(([name, limit_text(row), f"{min(numbers):.3g}", typical,
+                           f"{max(numbers):.3g}; {'; '.join(missing)}", source], True))
             continue
         source = NETLIST_MARK.get(bench_netlist(run, row["figure"].split(".")[0]),
                                   bench_netlist(run, row["figure"].split(".")[0]))

@@ -123,6 +123,17 @@ class ResultsTableTest(unittest.TestCase):
         self.assertEqual(rows["settling"], "| **settling** | at most 1.2 mV | 0.043 | 1.22 | 1.22 | x |")
         self.assertEqual(rows["model_sndr"], "| **model_sndr** | at least 46 dB | 45.2 | 47.5 | 47.5 | m |")
 
+    def test_summary_of_a_row_that_one_corner_left_without_a_figure(self):
+        folder = os.path.join(self.folder, "run", "spec", "settling")
+        with open(os.path.join(folder, "hot", "post.log"), "w") as handle:
+            handle.write("error_mv = 0.5\n")
+        os.makedirs(os.path.join(folder, "cold"))
+        with open(os.path.join(folder, "cold", "post.log"), "w") as handle:
+            handle.write("spread_mv = 0.2\n")
+        rows = self.run_summary(HEADER + "gap,hot,2.25,ns,schematic\n")
+        self.assertEqual(rows["settling"],
+                         "| **settling** | at most 1.2 mV | 0.5 | 0.5 | 0.5; no value at cold | x |")
+
     def test_summary_in_both_orders(self):
         for first, second in (("0.63", "2.54"), ("2.54", "0.63")):
             rows = self.run_summary(HEADER + f"settling,hot sample 1,{first},mV,layout\n"
