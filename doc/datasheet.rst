@@ -680,8 +680,9 @@ record "Model linearity" holds both sweeps at every corner.
 -------
 
 At 10 MHz the staircase runs at the typical corner only, as a stretch row
-(staircase_10msps). Its worst code error is 1 LSB and the converter draws 1.12 mW there. The correction logic is timed at 10 MHz in the flow. The
-model has no limit of its own on the clock rate, because it does not model settling.
+(staircase_10msps). Its worst code error is 1 LSB and the converter draws 1.12 mW there. The
+correction logic is timed at 10 MHz in the flow. The model has no limit of its own on the
+clock rate, because it does not model settling.
 
 Correction logic
 ----------------
@@ -716,8 +717,8 @@ Power at 10 MHz, fast corner                        49 uW
 =================================================== ==========
 
 The power is OpenSTA's estimate with its default activity (every input toggling at a tenth of
-the clock rate) and no activity file, so it is an estimate. Leakage is negligible, so the
-power at 5 MHz is about half. The area counts the 48 tap cells and no fill.
+the clock rate), because no activity file is read. Leakage is negligible, so the power at
+5 MHz is about half. The area counts the 48 tap cells and no fill.
 
 Using the model
 ---------------
@@ -775,8 +776,10 @@ Dead zone (mV)
 The rest point is the amplifier's gate (g) at the end of a quiet conversion less its level
 at the end of auto-zero. The dead zone is the span of the summing node over which a slow
 charge ramp into it draws no answer from the loop. "none" means that the dead-zone test saw
-no answer, because the loop still creeps when the test starts (see the ring amplifier's
-note).
+no answer, because the loop still creeps when the test starts (see the note "Ring
+amplifier"). The fits of stages 5 and 6 hold fewer conversions, because the lowest levels
+leave the range by stage 5, and the residue error of a stage-3 build depends on its decision
+by 1 mV to 2 mV, so their gain errors lean on one end (stage 6 reads positive).
 
 Extracted and schematic
 -----------------------
