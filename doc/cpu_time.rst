@@ -8,8 +8,14 @@ oversubscribed while the crossed corners run. The ``make test`` of 2026-12-20 on
 7816978 took 26.5 minutes of wall time and 163 CPU-minutes of user time
 (``/usr/bin/time``), on an otherwise idle machine. The converter's configuration took 18.6
 minutes for its rows and 7.6 minutes for its three planted faults, and set the wall time.
-The crossed corners took 14.2 minutes and stage 1 1.2 minutes beside it. ``.ci/run`` runs
-the same ``make test`` after building from source, which adds about a minute.
+The crossed corners took 14.2 minutes and stage 1 1.2 minutes beside it.
+
+``.ci/run`` builds from source and runs the same ``make test``. On a fresh clone of commit
+0ab1425 (the same design and benches as 7816978, with the documents of this run), with an
+empty HOME on the otherwise idle machine, it took 24.3 minutes of wall time and 152
+CPU-minutes of user time, ended with exit status 0, and gave the same figures for all three
+configurations. The converter's configuration took 17.4 minutes for its rows and 6.7 minutes
+for its faults there.
 
 The times of single runs are wall times, read from the start and end stamps of each run's
 files in that ``make test``.
