@@ -95,11 +95,13 @@ With ``--seed N`` the stage deck and the comparator deck draw the kit's device m
 parameters describe one mismatched converter. Without it they are nominal.
 
 Note that ``m`` is poorly determined in a stage whose inputs in the stage deck span little
-within one decision. At nominal the fit reads it up to about 1 % in stages 3 and 4, whose
-inputs without a decision span only about 40 mV, where the true capacitor ratio is exact.
-The fitted residues still match the deck's to within the fit residual that the
-characterisation prints for each stage, so the effect on the codes is small, as the agreement
-bench shows.
+within one decision. In the agreement benches of the ``make test`` on commit 7816978, which
+characterise the circuit without mismatch (stage 1 extracted), the fit read ``m`` as 0.7 %
+to 1.7 % in stage 3 and up to 0.7 % in stage 4 over the four corners, and under 0.3 % in the
+other stages, where the capacitor ratio is exact. Stage 3's inputs without a decision span
+only about 40 mV there. The fitted residues still match the deck's to within the fit residual
+that the characterisation prints for each stage, so the effect on the codes is small, as the
+agreement bench shows.
 
 Benches
 -------

@@ -49,29 +49,23 @@ class Compare(unittest.TestCase):
         self.assertEqual(self.figure(self.run_compare([6, 21, 32, 44], [6, 19, 32, 44])), 2)
         self.assertEqual(self.figure(self.run_compare([6, 17, 32, 45], [6, 19, 32, 44])), 2)
 
-    def test_missing_model_file(self):
-        transistor = self.write("transistor.txt", "0 6 6\n")
-        result = subprocess.run([sys.executable, SCRIPT, "--transistor", transistor, "--model",
-                                 os.path.join(self.directory.name, "none.txt")],
+    def assert_refused(self, transistor, model):
+        result = subprocess.run([sys.executable, SCRIPT, "--transistor", transistor, "--model", model],
                                 cwd=ROOT, capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("max_difference_lsb", result.stdout)
+
+    def test_missing_model_file(self):
+        self.assert_refused(self.write("transistor.txt", "0 6 6\n"),
+                            os.path.join(self.directory.name, "none.txt"))
 
     def test_garbled_transistor_file(self):
-        transistor = self.write("transistor.txt", "0 6 six\n")
-        model = self.write("model.txt", "0 0.33 1 6\n")
-        result = subprocess.run([sys.executable, SCRIPT, "--transistor", transistor, "--model", model],
-                                cwd=ROOT, capture_output=True, text=True)
-        self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn("max_difference_lsb", result.stdout)
+        self.assert_refused(self.write("transistor.txt", "0 6 six\n"),
+                            self.write("model.txt", "0 0.33 1 6\n"))
 
     def test_level_count_differs(self):
-        transistor = self.write("transistor.txt", "0 6 6\n1 19 19\n")
-        model = self.write("model.txt", "0 0.33 1 6\n")
-        result = subprocess.run([sys.executable, SCRIPT, "--transistor", transistor, "--model", model],
-                                cwd=ROOT, capture_output=True, text=True)
-        self.assertNotEqual(result.returncode, 0)
-        self.assertNotIn("max_difference_lsb", result.stdout)
+        self.assert_refused(self.write("transistor.txt", "0 6 6\n1 19 19\n"),
+                            self.write("model.txt", "0 0.33 1 6\n"))
 
     def test_outside_signoff_without_files(self):
         environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}

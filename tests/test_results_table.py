@@ -124,12 +124,7 @@ class ResultsTableTest(unittest.TestCase):
         self.assertEqual(rows["model_sndr"], "| **model_sndr** | at least 46 dB | 45.2 | 47.5 | 47.5 | m |")
 
     def test_summary_of_a_row_that_one_corner_left_without_a_figure(self):
-        folder = os.path.join(self.folder, "run", "spec", "settling")
-        with open(os.path.join(folder, "hot", "post.log"), "w") as handle:
-            handle.write("error_mv = 0.5\n")
-        os.makedirs(os.path.join(folder, "cold"))
-        with open(os.path.join(folder, "cold", "post.log"), "w") as handle:
-            handle.write("spread_mv = 0.2\n")
+        self.settling_logs("0.5")
         rows = self.run_summary(HEADER + "gap,hot,2.25,ns,schematic\n")
         self.assertEqual(rows["settling"],
                          "| **settling** | at most 1.2 mV | 0.5 | 0.5 | 0.5; no value at cold | x |")
@@ -160,14 +155,18 @@ class ResultsTableTest(unittest.TestCase):
         rows = self.rows(self.run_table(HEADER + "settling,hot temp=85,0.5,mV,layout\n"))
         self.assertIn("| 0.5 x (temp=85) |", rows["settling"])
 
-    def test_row_without_values_shows_what_its_bench_printed(self):
-        self.deck("settling", ".subckt stage1 vin out\n.ends stage1\n")
+    def settling_logs(self, error):
+        """Settling logs that print the error at hot and only another figure at cold."""
         folder = os.path.join(self.folder, "run", "spec", "settling")
         with open(os.path.join(folder, "hot", "post.log"), "w") as handle:
-            handle.write("error_mv = 1.5\n")
+            handle.write(f"error_mv = {error}\n")
         os.makedirs(os.path.join(folder, "cold"))
         with open(os.path.join(folder, "cold", "post.log"), "w") as handle:
             handle.write("spread_mv = 0.2\n")
+
+    def test_row_without_values_shows_what_its_bench_printed(self):
+        self.deck("settling", ".subckt stage1 vin out\n.ends stage1\n")
+        self.settling_logs("1.5")
         rows = self.rows(self.run_table(HEADER + "gap,hot,2.25,ns,schematic\n"))
         self.assertEqual(rows["settling"], "| **settling** | at most 1.2 mV | 1.5 x | no value |  |")
         self.assertEqual(rows["model_sndr"], "| **model_sndr** | at least 46 dB | not run | not run |  |")
