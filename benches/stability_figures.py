@@ -12,8 +12,24 @@ SIGNALS = ["r1", "r2", "r6", "phi1e", "phi2e", "vdd"]
 WINDOWS = range(2, 6)
 RINGING = 20e-9
 
-def peak_to_peak(data, name, start, stop):
-    """Peak-to-peak of v(name) over the simulator's own points in [start, stop], as meas pp."""
+
+def reversals(values, hysteresis):
+    """Turns of a waveform, each counted once it has moved back by more than hysteresis."""
+    count, direction, extreme = 0, 0, values[0]
+    for value in values[1:]:
+        if direction == 0:
+            if abs(value - extreme) > hysteresis:
+                direction, extreme = (1 if value > extreme else -1), value
+        elif (value - extreme) * direction > 0:
+            extreme = value
+        elif abs(value - extreme) > hysteresis:
+            count, direction, extreme = count + 1, -direction, value
+    return count
+
+
+def window(data, name, start, stop):
+    """Peak-to-peak of v(name) over the simulator's own points in [start, stop], as meas pp,
+    and its reversals beyond a quarter of that."""
     times = data["time"]
     first = bisect.bisect_left(times, start)
     last = bisect.bisect_right(times, stop)
@@ -21,7 +37,16 @@ def peak_to_peak(data, name, start, stop):
         raise InputError(f"fewer than two points of v({name}) between {start * 1e9:.1f} ns "
                          f"and {stop * 1e9:.1f} ns")
     values = data[name][first:last]
-    return max(values) - min(values)
+    spread = max(values) - min(values)
+    return spread, reversals(values, spread / 4)
+
+
+def kind(turns):
+    if turns == 0:
+        return "a tail"
+    if turns == 1:
+        return "a tail after one overshoot"
+    return "an oscillation"
 
 
 def ringing(data, threshold):
@@ -30,17 +55,21 @@ def ringing(data, threshold):
     # window ends where that edge leaves 90 % of vdd, before the next stage's kick.
     _, odd = edges(data, "phi2e", EDGE_START * 2 * threshold)
     _, even = edges(data, "phi1e", EDGE_START * 2 * threshold)
-    worst = 0
-    for window in WINDOWS:
-        end1 = nth(odd, window, "falling edges of v(phi2e)")
-        end2 = nth(even, window, "falling edges of v(phi1e)")
-        ring1 = peak_to_peak(data, "r1", end1 - RINGING, end1)
-        ring2 = peak_to_peak(data, "r2", end2 - RINGING, end2)
-        ring6 = peak_to_peak(data, "r6", end2 - RINGING, end2)
-        print(f"window {window}: stage 1 {1000 * ring1:.6g} mV, stage 2 {1000 * ring2:.6g} mV, "
-              f"stage 6 {1000 * ring6:.6g} mV")
-        worst = max(worst, ring1, ring2, ring6)
-    return 1000 * worst
+    worst = (0, 0, "")
+    for number in WINDOWS:
+        end1 = nth(odd, number, "falling edges of v(phi2e)")
+        end2 = nth(even, number, "falling edges of v(phi1e)")
+        line = []
+        for stage, name, end in (("stage 1", "r1", end1), ("stage 2", "r2", end2),
+                                 ("stage 6", "r6", end2)):
+            spread, turns = window(data, name, end - RINGING, end)
+            line.append(f"{stage} {1000 * spread:.6g} mV ({turns} reversals)")
+            if spread > worst[0]:
+                worst = (spread, turns, f"{stage} in window {number}")
+        print(f"window {number}: " + ", ".join(line))
+    spread, turns, where = worst
+    print(f"stability_figures: the largest ringing is {where}, {kind(turns)}")
+    return {"ringing_mv": 1000 * spread, "ringing_reversals": turns}
 
 
 def measure(path):
@@ -48,7 +77,7 @@ def measure(path):
     print(f"stability_figures: {len(data['time'])} rows from {path}")
     threshold = logic_threshold(data)
     print(f"stability_figures: logic threshold {threshold:.4f} V")
-    return {"ringing_mv": ringing(data, threshold)}
+    return ringing(data, threshold)
 
 
 def main(argv=None):

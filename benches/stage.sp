@@ -105,6 +105,19 @@ save v(vin) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(phi1) v(phi2) v(phi1e) v(phi2e
 + v(hi1) v(lo1) v(hi2) v(lo2) v(hi3) v(lo3) v(hi4) v(lo4) v(hi5) v(lo5) v(hi6) v(lo6)
 + v(vrefp) v(vcm) v(vrefn) v(xs1.g) v(xs2.g) v(xs3.g) v(xs4.g) v(xs5.g) v(xs6.g)
 + v(xs1.sum) v(xs2.sum) v(xs3.sum) v(xs4.sum) v(xs5.sum) v(xs6.sum)
+
+* output-stage currents for the rest current of each stage
+* Stage 1 is extracted, so its output devices go by the extraction's names, and their gate
+* voltages are kept to show the post script that the names still point at them.
+save @m.xs1.x120.msky130_fd_pr__nfet_01v8[id] @m.xs1.x46.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xs1.x120.msky130_fd_pr__nfet_01v8[vgs] @m.xs1.x46.msky130_fd_pr__pfet_01v8_hvt[vgs]
++ v(xs1.vcn) v(xs1.vcp)
++ @m.xs2.xamp.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xs2.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xs3.xamp.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xs3.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xs4.xamp.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xs4.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xs5.xamp.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xs5.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
++ @m.xs6.xamp.xm3n.msky130_fd_pr__nfet_01v8[id] @m.xs6.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
+
 * the analysis runs here, so that batch mode does not run it a second time
 * The step is held under 0.1 ns: held under 0.2 ns, the stage-2 and stage-3 comparators
 * decided wrongly at ff_cold, 130 mV and 420 mV past their threshold.
@@ -117,5 +130,23 @@ wrdata stage.txt v(vin) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(phi1) v(phi2) v(ph
 + v(hi1) v(lo1) v(hi2) v(lo2) v(hi3) v(lo3) v(hi4) v(lo4) v(hi5) v(lo5) v(hi6) v(lo6)
 + v(vrefp) v(vcm) v(vrefn) v(xs1.g) v(xs2.g) v(xs3.g) v(xs4.g) v(xs5.g) v(xs6.g)
 + v(xs1.sum) v(xs2.sum) v(xs3.sum) v(xs4.sum) v(xs5.sum) v(xs6.sum)
+
+* output-stage currents under short names
+let in1 = @m.xs1.x120.msky130_fd_pr__nfet_01v8[id]
+let ip1 = @m.xs1.x46.msky130_fd_pr__pfet_01v8_hvt[id]
+let gn1 = @m.xs1.x120.msky130_fd_pr__nfet_01v8[vgs]
+let gp1 = @m.xs1.x46.msky130_fd_pr__pfet_01v8_hvt[vgs]
+let in2 = @m.xs2.xamp.xm3n.msky130_fd_pr__nfet_01v8[id]
+let ip2 = @m.xs2.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
+let in3 = @m.xs3.xamp.xm3n.msky130_fd_pr__nfet_01v8[id]
+let ip3 = @m.xs3.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
+let in4 = @m.xs4.xamp.xm3n.msky130_fd_pr__nfet_01v8[id]
+let ip4 = @m.xs4.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
+let in5 = @m.xs5.xamp.xm3n.msky130_fd_pr__nfet_01v8[id]
+let ip5 = @m.xs5.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
+let in6 = @m.xs6.xamp.xm3n.msky130_fd_pr__nfet_01v8[id]
+let ip6 = @m.xs6.xamp.xm3p.msky130_fd_pr__pfet_01v8_hvt[id]
+wrdata rest.txt in1 in2 in3 in4 in5 in6 ip1 ip2 ip3 ip4 ip5 ip6 gn1 gp1 v(xs1.vcn) v(xs1.vcp)
++ v(vdd)
 .endc
 .end

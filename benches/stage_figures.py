@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Stage gain error, offset, rest point and dead zone
+# Stage gain error, offset, rest point, dead zone and rest current
 
 import argparse
 import bisect
@@ -39,6 +39,13 @@ RANGE = (0.25, 1.55)
 
 # Cs equals Cf, so an error at the summing node reaches the residue doubled
 NOISE_GAIN = 2.0
+
+# Output-stage drain currents of each stage, as stage.sp writes them to rest.txt. Stage 1 is
+# extracted, so its devices carry the extraction's names, and the gate voltages of the two
+# probed devices are written too, to show that they are the output devices on vcn and vcp.
+REST_COLUMNS = [f"{side}{index}" for side in ("in", "ip") for index in range(1, 7)]
+PROBE_COLUMNS = ["gn1", "gp1", "xs1.vcn", "xs1.vcp", "vdd"]
+PROBE_TOLERANCE = 1e-3
 
 # The dead-zone test pushes charge into the summing node from 45 ns into amplification. It
 # is read against the same instants of the quiet repeat one period later, so that a loop
@@ -138,7 +145,42 @@ def dead_zone(data, stage, test, quiet):
     return 1000 * (max(sums) - min(sums)), 1000 * rest
 
 
-def measure(path):
+def rest_currents(path, instants):
+    """Output-stage rest current of each stage in uA, the geometric mean of the NMOS and PMOS
+    drain currents at the instant the quiet repeat is handed over."""
+    data = read_wrdata(path, REST_COLUMNS + PROBE_COLUMNS)
+    print(f"stage_figures: {len(data['time'])} rows from {path}")
+
+    # Check that the stage-1 probes sit on the output devices, whose sources are on the rails
+    # The PMOS model reports its vgs as source to gate, so both probes read positive.
+    moment = instants[0]
+    supply = read_before(data, "vdd", moment)
+    for probe, node, drive in (("gn1", "xs1.vcn", lambda gate: gate),
+                               ("gp1", "xs1.vcp", lambda gate: supply - gate)):
+        expected = drive(read_before(data, node, moment))
+        if abs(read_before(data, probe, moment) - expected) > PROBE_TOLERANCE:
+            raise InputError(f"the stage-1 probe {probe} reads a gate drive of "
+                             f"{read_before(data, probe, moment):.4g} V where v({node}) gives "
+                             f"{expected:.4g} V, so it is not the output device")
+
+    figures = {}
+    for index, moment in enumerate(instants, start=1):
+        nmos = abs(read_before(data, f"in{index}", moment))
+        pmos = abs(read_before(data, f"ip{index}", moment))
+        if nmos <= 0 or pmos <= 0:
+            raise InputError(f"stage{index}: an output device carries no current at "
+                             f"{moment * 1e9:.1f} ns")
+        rest = (nmos * pmos) ** 0.5
+        print(f"stage{index} at rest, {moment * 1e9:.1f} ns: output NMOS {1e6 * nmos:.4g} uA, "
+              f"PMOS {1e6 * pmos:.4g} uA")
+        figures[f"stage{index}_rest_ua"] = 1e6 * rest
+    figures["rest_min_ua"] = min(figures.values())
+    figures["rest_max_ua"] = max(value for name, value in figures.items()
+                                 if name != "rest_min_ua")
+    return figures
+
+
+def measure(path, rest_path):
     data = read_wrdata(path, SIGNALS)
     print(f"stage_figures: {len(data['time'])} rows from {path}")
     threshold = logic_threshold(data)
@@ -147,10 +189,11 @@ def measure(path):
     figures = {}
     worst = {"gain_error_pct": 0, "summing_offset_mv": 0, "rest_mv": 0, "residue_error_mv": 0,
              "recovery_mv": 0}
-    dead_zones, unread = [], []
+    dead_zones, unread, instants = [], [], []
     for stage in STAGES:
         name = stage[0]
         results = conversions(data, threshold, stage)
+        instants.append(results[QUIET]["stop"])
         used = []
         for conversion, result in results.items():
             inside = RANGE[0] <= result["ideal"] <= RANGE[1] and conversion != TEST
@@ -194,6 +237,7 @@ def measure(path):
             worst["recovery_mv"] = max(worst["recovery_mv"], change)
 
     figures.update(worst)
+    figures.update(rest_currents(rest_path, instants))
     if unread:
         del figures["rest_mv"]
     else:
@@ -206,10 +250,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Stage gain error, offset, rest point and "
                                                  "dead zone against the ideal residue.")
     parser.add_argument("--file", default="stage.txt")
+    parser.add_argument("--rest", default="rest.txt")
     args = parser.parse_args(argv)
 
     try:
-        figures = measure(data_path(args.file))
+        figures = measure(data_path(args.file), data_path(args.rest))
     except InputError as error:
         sys.exit(f"stage_figures: {error}")
     for name, value in figures.items():

@@ -35,7 +35,15 @@ def residue(record, column, end, clock, ring, move):
         record.ramp(column, moment, level)
 
 
-def stability_record(path, ringing=RINGING, moves=MOVES, supply=1.8, stop=STOP, drop=None):
+def shaped(record, column, end, points):
+    """Residue through (ns before end, mV from 0.9 V) points, and back to 0.9 V after end."""
+    for before, millivolts in points:
+        record.ramp(column, end - before * NS, 0.9 + millivolts / 1000)
+    record.ramp(column, end + 20 * NS, 0.9)
+
+
+def stability_record(path, ringing=RINGING, moves=MOVES, supply=1.8, stop=STOP, drop=None,
+                     shape=None):
     """Stage 1 window k ends at the k-th phi2e falling edge, (k - 1) T + 101 ns, and
     xs2.ckc rises 0.5 ns later. Stage 2 and 6 windows end at the k-th phi1e falling
     edge, k T + 1 ns, and xs3.ckc and fck rise 0.5 ns and 1 ns later."""
@@ -68,7 +76,10 @@ def stability_record(path, ringing=RINGING, moves=MOVES, supply=1.8, stop=STOP, 
     for column, delay in (("r2", 0.5 * NS), ("r6", 1 * NS)):
         for window, ring in ringing[column].items():
             end = window * PERIOD + 1 * NS
-            residue(record, column, end, end + delay, ring, moves[column][window])
+            if shape and shape[0] == column and shape[1] == window:
+                shaped(record, column, end, shape[2])
+            else:
+                residue(record, column, end, end + delay, ring, moves[column][window])
 
     record.write(path, [column for column in COLUMNS if column != drop])
 
@@ -76,7 +87,7 @@ def stability_record(path, ringing=RINGING, moves=MOVES, supply=1.8, stop=STOP, 
 class StabilityFiguresTest(ScriptCase):
     script = SCRIPT
     data_file = "stability.txt"
-    figure_names = ("ringing_mv",)
+    figure_names = ("ringing_mv", "ringing_reversals")
 
     def figures_of(self, **record):
         stability_record(self.path, **record)
@@ -88,8 +99,10 @@ class StabilityFiguresTest(ScriptCase):
 
     def test_window_and_edge_lines(self):
         self.figures_of()
-        self.assertIn("window 2: stage 1 0.89 mV, stage 2 0.12 mV, stage 6 0.05 mV", self.output)
-        self.assertIn("window 5: stage 1 0.82 mV, stage 2 0.13 mV, stage 6 0.04 mV", self.output)
+        self.assertIn("window 2: stage 1 0.89 mV (2 reversals), stage 2 0.12 mV (2 reversals), "
+                      "stage 6 0.05 mV (2 reversals)", self.output)
+        self.assertIn("window 5: stage 1 0.82 mV (2 reversals)", self.output)
+        self.assertIn("the largest ringing is stage 1 in window 2, an oscillation", self.output)
         self.assertNotIn("window 1:", self.output)
         self.assertNotIn("window 6:", self.output)
 
@@ -102,6 +115,21 @@ class StabilityFiguresTest(ScriptCase):
                 ringing[second][other] = 0.93
                 self.assertAlmostEqual(self.figures_of(ringing=ringing)["ringing_mv"], 0.95,
                                        places=5)
+
+    def test_oscillation_reversals(self):
+        # Nine turns 2 ns apart at 3 mV peak to peak in stage 6, window 3
+        points = [(20 - 2 * turn, 1.5 if turn % 2 else -1.5) for turn in range(1, 10)]
+        figures = self.figures_of(shape=("r6", 3, [(20.5, 0.0)] + points + [(0.2, 0.0)]))
+        self.assertAlmostEqual(figures["ringing_mv"], 3.0, places=5)
+        self.assertEqual(figures["ringing_reversals"], 9)
+        self.assertIn("stage 6 in window 3, an oscillation", self.output)
+
+    def test_tail_has_no_reversal(self):
+        # A steady fall of 0.08 mV/ns through the window, as a slow approach gives
+        figures = self.figures_of(shape=("r6", 4, [(25.0, 1.0), (-5.0, -1.4)]))
+        self.assertAlmostEqual(figures["ringing_mv"], 1.6, delta=0.05)
+        self.assertEqual(figures["ringing_reversals"], 0)
+        self.assertIn("stage 6 in window 4, a tail", self.output)
 
     def test_threshold_follows_supply(self):
         figures = self.figures_of(supply=1.6)

@@ -139,6 +139,46 @@ def stage_record(path, gains=GAINS, offsets=OFFSETS, zones=ZONES, rests=RESTS, e
     record.write(path, [column for column in COLUMNS if column != drop])
 
 
+# Output-stage drain currents of each stage at rest in uA, NMOS then PMOS
+NMOS = [0.20, 0.10, 0.05, 0.08, 0.12, 0.30]
+PMOS = [0.80, 0.10, 0.20, 0.02, 0.12, 0.30]
+QUIET = 9
+
+
+def rest_record(path, nmos=NMOS, pmos=PMOS, probe_offset=0.0, later=None,
+                stop=16.05 * PERIOD, drop=None, supply=1.8):
+    """Currents hold their rest values through the quiet repeat of every stage and jump to
+    later (in uA) for every stage 2 ns after it hands that repeat over. The stage-1 probes
+    read the gate voltages of vcn and vcp, off by probe_offset in V."""
+    record = Record(stop)
+    vcn, vcp = 0.45, 1.2
+    for index in range(6):
+        handover = QUIET * PERIOD + index * PERIOD / 2 - 3 * NS + PERIOD / 2
+        for side, values, sign in (("in", nmos, 1), ("ip", pmos, -1)):
+            column = f"{side}{index + 1}"
+            record.hold(column, sign * values[index] * 1e-6)
+            if later is not None:
+                record.ramp(column, handover + 2 * NS, sign * values[index] * 1e-6)
+                record.ramp(column, handover + 2.5 * NS, sign * later * 1e-6)
+    record.hold("gn1", vcn + probe_offset)
+    record.hold("gp1", supply - vcp)
+    record.hold("xs1.vcn", vcn)
+    record.hold("xs1.vcp", vcp)
+    record.hold("vdd", supply)
+    # Write as wrdata names them: let vectors bare, nodes as v(node)
+    columns = [f"{side}{index}" for side in ("in", "ip") for index in range(1, 7)]
+    columns = [column for column in columns + ["gn1", "gp1", "xs1.vcn", "xs1.vcp", "vdd"]
+               if column != drop]
+    times = sorted({time for points in record.points.values() for time, _ in points
+                    if time <= stop} | {stop})
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + [f"v({column})" if "." in column or column == "vdd"
+                                          else column for column in columns]) + "\n")
+        for moment in times:
+            values = [moment] + [record.level(column, moment) for column in columns]
+            handle.write(" ".join(f"{value: .10e}" for value in values) + "\n")
+
+
 def expected(gains=GAINS, offsets=OFFSETS, extra=None):
     """Worst residue error in mV of the in-range conversions, and the largest change between
     a repeat and the conversion that it repeats."""
@@ -166,10 +206,21 @@ class StageFiguresTest(ScriptCase):
     figure_names = tuple(f"{stage}_{name}" for stage in STAGES
                          for name in ("gain_error_pct", "offset_mv", "rest_mv", "deadzone_mv")) + (
         "gain_error_pct", "summing_offset_mv", "rest_mv", "residue_error_mv", "recovery_mv",
-        "deadzone_min_mv", "deadzone_max_mv")
+        "deadzone_min_mv", "deadzone_max_mv") + tuple(
+        f"{stage}_rest_ua" for stage in STAGES) + ("rest_min_ua", "rest_max_ua")
+
+    def setUp(self):
+        super().setUp()
+        self.rest_path = os.path.join(self.directory.name, "rest.txt")
+        rest_record(self.rest_path)
 
     def figures_of(self, **record):
         stage_record(self.path, **record)
+        return self.figures(self.run_script())
+
+    def rest_figures(self, **record):
+        stage_record(self.path)
+        rest_record(self.rest_path, **record)
         return self.figures(self.run_script())
 
     def test_known_answer(self):
@@ -248,6 +299,53 @@ class StageFiguresTest(ScriptCase):
     def test_dead_zone_test_without_response(self):
         stage_record(self.path, stuck=2)
         self.unread_stage3(self.run_script())
+
+    def test_rest_current_known_answer(self):
+        figures = self.rest_figures()
+        for index, stage in enumerate(STAGES):
+            with self.subTest(stage=stage):
+                self.assertAlmostEqual(figures[f"{stage}_rest_ua"],
+                                       (NMOS[index] * PMOS[index]) ** 0.5, places=5)
+        self.assertAlmostEqual(figures["stage1_rest_ua"], 0.4, places=5)
+        self.assertAlmostEqual(figures["rest_min_ua"], 0.04, places=5)
+        self.assertAlmostEqual(figures["rest_max_ua"], 0.4, places=5)
+
+    def test_rest_current_extremes_in_both_orders(self):
+        for nmos in ([0.01, 0.1, 0.1, 0.1, 0.1, 0.9], [0.9, 0.1, 0.1, 0.1, 0.1, 0.01]):
+            with self.subTest(nmos=nmos):
+                figures = self.rest_figures(nmos=nmos, pmos=nmos)
+                self.assertAlmostEqual(figures["rest_min_ua"], 0.01, places=5)
+                self.assertAlmostEqual(figures["rest_max_ua"], 0.9, places=5)
+
+    def test_rest_current_read_before_handover(self):
+        figures = self.rest_figures(later=5.0)
+        self.assertAlmostEqual(figures["stage3_rest_ua"], 0.1, places=5)
+        self.assertAlmostEqual(figures["rest_max_ua"], 0.4, places=5)
+
+    def test_rest_current_probe_off_the_output_device(self):
+        stage_record(self.path)
+        rest_record(self.rest_path, probe_offset=0.2)
+        self.assert_fails(self.run_script(), "is not the output device")
+
+    def test_rest_current_without_current(self):
+        stage_record(self.path)
+        rest_record(self.rest_path, nmos=[0.2, 0.1, 0.0, 0.1, 0.1, 0.1])
+        self.assert_fails(self.run_script(), "stage3: an output device carries no current")
+
+    def test_rest_current_missing_file(self):
+        stage_record(self.path)
+        os.remove(self.rest_path)
+        self.assert_fails(self.run_script(), "no data file")
+
+    def test_rest_current_missing_column(self):
+        stage_record(self.path)
+        rest_record(self.rest_path, drop="ip4")
+        self.assert_fails(self.run_script(), "no column v(ip4)")
+
+    def test_rest_current_garbled_file(self):
+        stage_record(self.path)
+        self.assert_fails(self.run_script("--rest", os.path.join(CASES, "rest_garbled.txt")),
+                          "not numeric")
 
     def test_too_few_conversions(self):
         stage_record(self.path, stop=8 * PERIOD)
