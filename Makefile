@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot staircase crossed linearity test test-logic test-scripts signoff plots
+.PHONY: all rtl layout layout-plot staircase crossed mismatch linearity test test-logic test-scripts signoff plots
 
 all: rtl
 
@@ -28,12 +28,20 @@ layout-plot: layout
 
 # short benches once at every crossed corner, recorded in doc/crossed.rst (outside CI)
 CROSSINGS = $(shell $(PYTHON) -c "import tomllib; print(','.join(corner['name'] for corner in tomllib.load(open('signoff/crossed.toml', 'rb'))['corner']))")
-CROSSED_BENCHES = stage settling stability clock_check bootstrap_check strongarm_timing
+CROSSED_BENCHES = staircase stage settling stability clock_check bootstrap_check strongarm_timing
 
 crossed: rtl layout
 	@# the sim exits non-zero when a crossing misses; the record keeps the misses
 	-$(SIGNOFF) sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossed -j 6
 	$(PYTHON) scripts/crossed_record.py --run build/crossed
+
+# stage deck, settling and stability under mismatch, 50 seeds each, recorded in doc/mismatch.rst
+# (outside CI)
+mismatch: rtl layout
+	@# the sim exits non-zero when a seed misses; the record keeps the misses
+	-$(SIGNOFF) sim scripts/mismatch.toml stage settling stability --out build/mismatch -j 6
+	$(PYTHON) scripts/mismatch_record.py --run build/mismatch \
+		--made-by "the run of make mismatch of $$(date +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)"
 
 # model linearity and spectra at the four corners, recorded in doc/linearity.rst (outside CI)
 CORNERS = tt,ss_hot,ss_cold,ff_cold
