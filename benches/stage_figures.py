@@ -228,8 +228,14 @@ def measure(path, rest_path):
         worst["summing_offset_mv"] = max(worst["summing_offset_mv"], 1000 * abs(offset) / NOISE_GAIN)
 
         # Compare each repeat with the conversion that it repeats
+        # The offsets of the stages ahead can carry a later stage's repeat beyond the range,
+        # where its residue clips, so such a pair shows no recovery and is left out.
         for repeat, original in REPEATS.items():
             first, second = results[original], results[repeat]
+            if not all(RANGE[0] <= result["ideal"] <= RANGE[1] for result in (first, second)):
+                print(f"{name} conversion {repeat} against {original}: left out, an ideal "
+                      f"residue lies beyond the range")
+                continue
             change = 1000 * abs(second["error"] - first["error"])
             print(f"{name} conversion {repeat} against {original}: decisions "
                   f"{second['decision']:+d} and {first['decision']:+d}, errors differ by "

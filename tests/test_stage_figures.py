@@ -182,7 +182,7 @@ def rest_record(path, nmos=NMOS, pmos=PMOS, probe_offset=0.0, later=None,
 def expected(gains=GAINS, offsets=OFFSETS, extra=None):
     """Worst residue error in mV of the in-range conversions, and the largest change between
     a repeat and the conversion that it repeats."""
-    worst, changes = 0.0, {}
+    worst, changes, ideals = 0.0, {}, {}
     for conversion, level in enumerate(LEVELS, start=1):
         held = level
         for index in range(len(STAGES)):
@@ -194,9 +194,12 @@ def expected(gains=GAINS, offsets=OFFSETS, extra=None):
             if 0.25 <= ideal <= 1.55 and conversion >= 2 and conversion != TEST:
                 worst = max(worst, 1000 * abs(error))
             changes[(index, conversion)] = error
+            ideals[(index, conversion)] = ideal
             held = min(max(ideal + error, 0.0), 1.8)
     recovery = max(1000 * abs(changes[(index, repeat)] - changes[(index, original)])
-                   for index in range(len(STAGES)) for repeat, original in ((11, 2), (13, 3)))
+                   for index in range(len(STAGES)) for repeat, original in ((11, 2), (13, 3))
+                   if all(0.25 <= ideals[(index, number)] <= 1.55
+                          for number in (repeat, original)))
     return worst, recovery
 
 
@@ -273,6 +276,14 @@ class StageFiguresTest(ScriptCase):
             with self.subTest(extra=extra):
                 figures = self.figures_of(extra=extra)
                 self.assertAlmostEqual(figures["recovery_mv"], 0.25, places=3)
+
+    def test_recovery_leaves_out_a_repeat_beyond_the_range(self):
+        # Stage 5 ends conversion 13 200 mV high, so stage 6 is driven beyond the range
+        figures = self.figures_of(extra=(4, 13, 200.0))
+        self.assertIn("stage6 conversion 13 against 3: left out", self.output)
+        self.assertAlmostEqual(figures["recovery_mv"], expected(extra=(4, 13, 200.0))[1],
+                               places=3)
+        self.assertAlmostEqual(figures["recovery_mv"], 200.0, delta=1.0)
 
     def test_rest_point_sign(self):
         figures = self.figures_of(rests=[-0.0004, 0.0001, 0.0001, 0.0001, 0.0001, 0.0001])
