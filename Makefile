@@ -66,11 +66,12 @@ test-scripts:
 	$(PYTHON) -m unittest discover -s tests -v
 
 signoff: rtl layout
-	@# run the configurations side by side: the converter on eight jobs, the others on one each
+	@# run the configurations side by side: the converter on eight jobs, the crossed corners on
+	@# two, since their two staircases alone take about half an hour, and stage 1 on one
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		jobs=1; [ "$$name" = thrush_ring ] && jobs=8; \
+		jobs=1; [ "$$name" = thrush_ring ] && jobs=8; [ "$$name" = crossed ] && jobs=2; \
 		( $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
 		  echo $$? > build/logs/$$name.status ) & \
 	done; wait

@@ -68,6 +68,187 @@ design-failure note on the settling bench), so those settling figures are too hi
 about 10 mV at ff_cold. Attempts 7 onwards use the present bench, which reads the residue
 at the last simulator point before the edge leaves 90 % of vdd.
 
+Replica-chain bias with a current-limited second stage
+------------------------------------------------------
+
+The second stage was given a current source from a shared bias, ``ringamp_bias``, whose
+chain of a diode-connected output PMOS copy, one unit of the pair and a copy of the output
+NMOS carries a current that follows ``VDD - |Vtp| - Vtn``. With the pair in each amplifier
+carrying a fixed multiple of that current, both output devices rest at a fixed multiple of it
+at every corner. The variants below were run in turn on the schematic. Settling is the
+settling bench at ss_hot, stability the stability bench at ss_cold, each nominal and over
+the five fixed seeds (``signoff sim signoff/thrush_ring.toml settling --corner ss_hot
+--samples 5 --schematic``, and the same for stability at ss_cold). Rest current and offset
+come from a DC balance of one stage-1 amplifier with its bias, the output held at 0.3 V,
+0.9 V and 1.5 V and the gate swept until both output devices carry the same current, at the
+nine corners of the crossed-corner record, a plain ngspice harness outside the project. The
+offset is the gate's balance point less the input inverter's trip point.
+
+=== ==================================================== ============== =========== ============= =============
+No. Change                                               Rest current   Offset at g Settling (mV) Stability (mV)
+                                                         (uA, 9 corners (mV)        nominal,      nominal,
+                                                         x 3 outputs)               5 seeds       5 seeds
+=== ==================================================== ============== =========== ============= =============
+a1  sink from the bias on vcn, M2P sets the trip, pair   0.07 to 0.59   -11 to +8   26.3          9.24
+    with a 4 um NMOS
+a2  sink below a low-threshold M2N switch, 2 um NMOS     0.07 to 0.57   -9 to +10   18.1          1.63
+a3  source above a low-threshold M2P switch, M2N sets    0.08 to 0.59   -4 to +7    3.60          2.57
+    the trip, two pair units
+a4  a3 at half the rest current                          0.04 to 0.36   -5 to +5    6.09          3.72
+a5  a3 with a 1.5 um pair NMOS, 3 / 8 and 3 / 4 mirror   0.12 to 0.86   -4 to +4    0.96          2.13
+    units
+a6  a5 at 1.5 times the rest current, vbp decoupled      0.16 to 1.08   -4 to +5    2.06          2.03
+a7  a5 with a 1 um pair PMOS, vbp decoupled              0.13 to 1.03   -5 to +3    1.18, 1.66    1.48, 0.71
+                                                                                    to 4.55       to 8.07
+a8  a7 with 0.25 um output devices, NMOS at least 1 um   0.15 to 0.86   -4 to +5    1.88          1.05
+a9  a8 with three pair units and three times the chain   0.15 to 0.90   -4 to +3    1.69, 0.87    0.29, 0.28
+    current                                                                         to 1.42       to 0.93
+a10 a9 with a faster start-up of the bias                0.15 to 0.90   -4 to +3
+a11 a10 at 1.5 times the rest current                                               1.59          0.51
+a12 a10 with the source cut off outside amplification    0.15 to 0.92   -4 to +3    1.65, 0.76    0.19, 0.19
+    (taken on)                                                                      to 1.47       to 0.46
+a13 a12 with a sink below a low-threshold M2N as well,   0.15 to 0.96   -7 to 0
+    both M2P and M2N switches (DC balance only)
+=== ==================================================== ============== =========== ============= =============
+
+What the runs show. A sink on vcn (a1, a2) cannot drive the output NMOS: while the sink
+draws its current, vcn sits one threshold of the pair NMOS below vcp, and that NMOS, with
+its body at ground, holds vcn near its rest level until v1 falls far enough to cut the sink.
+A source on vcp (a3 on) has the low-threshold pair PMOS on that side, in its own well, so
+vcp does fall far enough to drive the output PMOS. The pull-down then finishes in the same
+way the first cut's does: M2N conducts less than the source, the source leaves saturation,
+and vcn is held by the saturated pair NMOS, so the last millivolts settle slowly. That tail
+sets the settling figure of every variant from a5 on, and neither more nor less rest current
+(a4, a6, a11) shortened it. The minimum-width output NMOS of stages 3 to 6 had a mismatch
+of about 1.2 in the logarithm of its weak-inversion current, so a7 spread the stage-6 rest
+current 30 to 50 times at 3 sigma. At 0.25 um and at least 1 um wide (a8) exp(3 sigma) is
+1.4 to 2.0 for every stage. A third pair unit and the source current with it (a9) stopped
+the stage-6 tail at ss_cold. The trip of the second stage is M2N's alone, so it follows the
+NMOS while the input inverter's trip follows both devices, and the offset at the gate runs
+from -4 mV to +3 mV over the nine corners. With a sink on the NMOS side as well (a13) the
+trip is set where the two sources' output conductances balance, which moved the offset to
+-7 mV at fs, 85 C, 1.7 V, and the pull-down would again meet the vcn clamp of a1 and a2, so
+it was not run in the benches.
+
+Bias candidates side by side
+----------------------------
+
+Three changes of design were built side by side on the schematic and judged on the same short
+benches: settling at ss_hot and stability at ss_cold, each nominal and over the five fixed
+seeds, and the stage deck at ff and fs, 85 C, 1.7 V, at ss, 0 C, 1.9 V and at ff, 85 C,
+1.9 V (``signoff sim signoff/crossed.toml stage``). Each candidate kept the back-to-back MBP
+and MBN and the 0.42 um summing-node switches of the first cut. The rest current's mismatch
+is the DC harness's, 50 seeds at ss_cold and ss_hot.
+
+=== ======================================= ============ ============ =========== ============ =================
+No. Candidate                               Settling,    Stability,   Gain error  Stage offset Rest current
+                                            nom. / seeds nom. / seeds (worst of 4 (mV, 4       exp(3 sigma)
+                                            (mV)         (mV)         crossings)  crossings)
+=== ======================================= ============ ============ =========== ============ =================
+A   replica chain of output PMOS, pair unit 1.65 /       0.19 /       0.87 %      1.2 to 6.9   1.4 to 2.0
+    and regulated sink, source above M2P    0.76 to 1.47 0.19 to 0.46
+    (a12 above)
+B   regulated replica of one third of the   0.68 /       0.35 /       1.11 %      3.0 to 6.4   1.98 to 2.36
+    second stage, beta-multiplier reference 0.55 to 0.93 0.20 to 0.64
+C   tracking currents from a shared replica 0.77 /       8.65 /       1.57 %      3.0 to 4.2   2.29
+    through the pair, switched on v1 (t2)   0.69 to 2.99 7.75 to 8.96
+C3  C with a four times wider pair PMOS     1.60 /       1.22 /       1.55 %      1.2 to 12.1  spread 8 to 11
+    (t3)                                    0.75 to 1.58 0.84 to 1.92                          over corners
+=== ======================================= ============ ============ =========== ============ =================
+
+No candidate met the stage deck's rows at the crossings, and the dead zone of at least one
+stage was not read at fs, 85 C, 1.7 V in A and B. B met both short benches as built, and A
+missed settling at ss_hot with a slow tail that the next section traces to stage 2's
+summing-node switch. With that switch widened in both, A read 0.10 mV (0.14 mV to 0.74 mV
+over five seeds) and B 0.16 mV (0.10 mV to 0.53 mV). A was taken on: its gain error at the
+crossings is the lower, and its bias holds one regulated loop where B's holds two and a
+reference, each with its own start-up and stability to show. C is in the design-failure
+notes, and B beside it.
+
+Next-stage summing switch
+-------------------------
+
+The residue of a stage settles into the next stage's summing node while that node's switch
+pulls it to VCM, so the switch sets how long the stage must supply current. These runs
+changed the switch of stages 2 to 6 (``netlist/stage2.sp``, ``netlist/stage3.sp``) on the
+first cut's amplifier, with stage 1 extracted: settling at ss_hot and ss_cold, and the stage
+offsets of the stage deck at tt.
+
+=== ============================ ============== ============== ===================================
+No. NMOS / PMOS (W / L, um)      Settling       Settling,      Stage offsets at tt
+                                 ss_hot (mV)    seeds (mV)
+=== ============================ ============== ============== ===================================
+s0  0.42 / 0.15, 0.42 / 0.35     1.22           -              stage 1 -5.0 mV, stages 2 to 6
+    (first cut)                                                -1.7 mV to -2.5 mV
+s1  1.68 / 0.15, 1.68 / 0.35     0.17           0.04 to 0.61   stage 1 -6.3 mV, stages 2 to 6
+                                                               +1.0 mV to +3.0 mV
+s2  1.68 / 0.15, 0.84 / 0.35     -              -              +4.6 mV to +10.9 mV
+s3  0.84 / 0.15, 1.26 / 0.35     0.07 (0.43 at  -              stage 1 -5.2 mV, stages 2 to 6
+                                 ss_cold)                      -3.5 mV to -4.8 mV
+=== ============================ ============== ============== ===================================
+
+In s1 stability_mismatch still missed (stage 2 oscillated in one seed, 1.39 mV), as it did
+with the first cut's amplifier. The wider switches inject more charge when they open, and the
+NMOS's charge moves the offset upward, so s3 keeps the PMOS 1.5 times the NMOS.
+
+Candidate A in every stage
+--------------------------
+
+Candidate A was taken on with the s3 switches. From 0 V its bias gave no right code
+within ten edges of the start-up bench, because the quarter-current copy alone discharged the
+10 pF on vbp (see the design-failure note on the bias start-up). A start-up kick fixed it.
+Runs on the schematic, ``signoff sim signoff/thrush_ring.toml BENCH --corner C --schematic``:
+
+=== ================================================== ============== ============== ==========
+No. Change                                             Settling       Stability      Start-up
+                                                       ss_hot, nom. / ss_cold, nom. / ss_cold
+                                                       seeds (mV)     seeds (mV)     (cycles)
+=== ================================================== ============== ============== ==========
+k1  A with s3 switches (no kick)                       0.10 /         0.17 to 0.52   none in 10
+                                                       0.29 to 0.96   (seeds)        edges
+k2  k1 with the start-up kick (taken on)                 0.10 /         0.31 /         8
+                                                       0.14 to 0.74   0.17 to 0.53
+k3  k2 with 1.5 / 2 source units and half the          0.26 /         -              8
+    decoupling                                         0.13 to 1.04
+=== ================================================== ============== ============== ==========
+
+Seeds are drawn in netlist order, so the seeds of k1 and k2 are not the same silicon. k3
+shortened the time constant of vbp about three times in a deck of the bias alone, but
+settling rose to 1.04 mV in one seed, past the 0.6 mV target, and the start-up count did not
+fall, so k2 was taken on.
+
+Stage 1 was then redrawn for k2 and the whole ``make test`` was run on it on 2026-12-21, with
+stage 1 extracted. k4 is k2 with a compact amplifier layout (vcp 6.8 fF and x 2.3 fF of
+wiring, against 16.3 fF and 12.1 fF) and summing switches trimmed for offset (stage 1
+0.84 / 0.15 and 0.42 / 0.35, stages 2 to 6 1.26 / 0.15 and 1.26 / 0.35), run bench by bench
+with ``signoff sim``. Neither is in the product, because both miss locked staircase rows that
+the first cut meets (see the design-failure note on the replica-chain offset).
+
+======================== ===================================== =====================================
+Figure (extracted)       k2, whole run                         k4, single benches
+======================== ===================================== =====================================
+settling (mV)            0.50 tt, 1.46 ss_hot, 1.25 ss_cold,   0.71 ss_hot, 1.94 ss_cold
+                         1.12 ff_cold
+settling_mismatch (mV)   0.95 to 2.10                          -
+stability (mV)           0.22 to 0.46                          -
+stability_mismatch (mV)  0.46 to 0.65                          -
+startup (cycles)         6, 6, 8, 7                            -
+staircase (LSB)          1 tt, 2 ss_hot, 2 ss_cold, 1 ff_cold, 0 tt, 1 ss_hot, 2 ss_cold, 2 ff_cold,
+                         2 at 10 MS/s                          1 at 10 MS/s and tt, 2 at ss_cold
+stage offsets, tt (mV)   stage 1 -5.7, stages 2 to 6 -3.7 to   stage 1 -2.2, stage 2 -1.3, stages 3
+                         -4.8                                  to 6 +0.3 to +0.9
+stage offsets, ss_cold   -                                     stage 1 -8.2 (rest point -4.0 at the
+(mV)                                                           gate), stages 2 to 6 -2.9 to -5.5
+stage recovery (mV)      3.2 tt                                3.5 tt, 2.0 ss_cold
+crossed staircase (LSB)  1 ff, 85 C, 1.7 V; 3 fs, 85 C, 1.7 V  -
+======================== ===================================== =====================================
+
+The stage-1 residue's errors drift by about 2 mV over the first conversions of the settling
+bench, and the recovery pairs differ by 2 mV to 3.5 mV at tt. Both follow vbp, which moved
+between 0.508 V and 0.534 V over the conversions of the stage deck at tt: each amplifier's
+twelve source units leave saturation while their output rests at a rail or while the source
+is cut off, and the charge of their gates kicks the shared line.
+
 First-stage settling (row settling, 1.2 mV at 40 ns)
 ----------------------------------------------------
 

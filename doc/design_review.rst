@@ -251,3 +251,88 @@ Review of the changed plan
      - Crossed rows use the short benches only, faults aim at the stability row and at
        LVS, and the CPU-time record follows the measured runs.
      - CPU-time record
+
+Review of the finished first version
+------------------------------------
+
+The finished first version was reviewed with its whole run and with runs outside CI at the
+crossed corners. Only the cases that concern the ring amplifier's bias and the stage-1 row
+are listed here. Figures in the fix column name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - E3
+     - The stage-1-alone settling row drove stage 1 with ideal phases at tt timing, ideal
+       thresholds and a reduced stage 2, and ran no ss_cold, so it flattered stage 1.
+     - Serious
+     - ``benches/stage1_settling.sp`` now holds clock_gen, the ladder and a schematic
+       stage 2 around the extracted stage 1 (the converter's settling deck), and
+       ``signoff/stage1.toml`` runs it at the four locked corners.
+     - Row settling of ``signoff/stage1.toml``
+   * - E5
+     - The converter missed its staircase at ff and fs, 85 C, 1.7 V (2 LSB and 3 LSB).
+     - Serious
+     - Open. The staircase is a row of ``signoff/crossed.toml`` at those two crossings and
+       stands in ``signoff/pending``. The amplifier change below did not land.
+     - Row staircase of ``signoff/crossed.toml``
+   * - E6
+     - One fixed bias pair cannot hold the dead zone over process, temperature and mismatch.
+     - Serious
+     - Open. Three changes of the bias were built (attempts record, candidates A to C).
+       Candidate A, a replica chain whose current follows the output stage's headroom,
+       met stability_mismatch (0.46 mV to 0.65 mV) and settling at ss_hot (0.71 mV) with
+       stage 1 redrawn, but moved the converter's offset so that the locked staircase rows
+       read 2 LSB at ss_cold, so the first cut stays in the product.
+     - Attempts record; design-failure notes on the candidates
+
+Review of the ring amplifier bias plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - A fixed reference current fails over the supply (the rest current rises 14 to 25
+       times from 1.7 V to 1.9 V) and falls into triode at ss, 0 C, 1.7 V.
+     - Serious
+     - No candidate used a fixed reference for the pair. In candidate A the pair current
+       follows the headroom through a replica chain, its source keeps 61 mV of saturation
+       margin at ss, 0 C, 1.7 V, and the rest current spans 0.15 uA to 0.92 uA over nine
+       corners (DC harness). The stage deck prints each stage's rest current, and the
+       candidates were screened at ss, 0 C, 1.9 V and ff, 85 C, 1.9 V too.
+     - Stage deck (stageK_rest_ua); attempts record
+   * - F4
+     - A stage-1 row with its neighbours could not run in ``signoff/stage1.toml``, whose
+       empty cells fail any deck that reaches them.
+     - Serious
+     - stage1's [[cell]] lists its own schematic files, the four empty cells are gone and
+       ss_cold is added. The first cut has no shared bias to add.
+     - ``signoff/stage1.toml``
+   * - F5
+     - 50 clean seeds cannot show a factor of three at 3 sigma, and no bench printed a rest
+       current.
+     - Serious
+     - ``make mismatch`` runs the stage deck with 50 seeds at ss_cold and ss_hot and fits
+       the log of each stage's rest current. It has not been run yet, because no changed
+       amplifier has landed.
+     - ``scripts/mismatch_record.py`` and its tests
+   * - F6
+     - Output-stage degeneration and an auto-zero around the amplifier or its second stage
+       were already closed as mismatch remedies.
+     - Minor
+     - Struck. Candidate A instead draws its output devices at 0.25 um and at least 1 um
+       wide, which gave exp(3 sigma) of the rest current of 1.4 to 2.0 in the DC harness.
+     - Attempts record

@@ -231,8 +231,8 @@ Verification
 The schematic is ``netlist/stage1.sp`` with the subcircuits in
 ``netlist/bootstrap_switch.sp``, ``netlist/ringamp.sp``,
 ``netlist/dac_switch.sp`` and ``netlist/strongarm.sp``. ``signoff/stage1.toml``
-lists the four subcircuits as cells without a layout, so LVS finds them
-through ``stage1``.
+gives ``stage1`` that list of files as its schematic, so LVS compares the
+subcircuits through ``stage1``.
 
 You can check the layout and extract it with:
 

@@ -19,9 +19,12 @@ xcs0 sum bs sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcf0 sum bf sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * summing-node switch to VCM, opened first on the early phase
-* minimum low-threshold pair for little charge on the sample: 36 kOhm at ss_cold
-xsn sum pse vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The stage ahead settles into this node while the switch pulls it back to VCM, so the switch
+* sets how long the stage ahead must keep supplying current. At 0.42 um it took 10 ns to 15 ns
+* at ss_hot and the residue ahead crept past the settling limit, so the pair is four times
+* wider. Equal widths keep the charge that the two inject on opening about balanced.
+xsn sum pse vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * ring amplifier, auto-zeroed on the early phase and enabled only while amplifying
 xamp sum out pse pse_n pa pa_n g v1 vcp vcn x vdd vss ringamp wi=2 wo={wo}
