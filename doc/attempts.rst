@@ -180,16 +180,20 @@ No. NMOS / PMOS (W / L, um)      Settling       Settling,      Stage offsets at 
 === ============================ ============== ============== ===================================
 s0  0.42 / 0.15, 0.42 / 0.35     1.22           -              stage 1 -5.0 mV, stages 2 to 6
     (first cut)                                                -1.7 mV to -2.5 mV
-s1  1.68 / 0.15, 1.68 / 0.35     0.17           0.04 to 0.61   stage 1 -6.3 mV, stages 2 to 6
-                                                               +1.0 mV to +3.0 mV
+s1  1.68 / 0.15, 1.68 / 0.35     0.17 (0.45 at  0.04 to 0.61   stage 1 -6.3 mV, stages 2 to 6
+    (in the product)             ss_cold)                      +1.0 mV to +3.0 mV
 s2  1.68 / 0.15, 0.84 / 0.35     -              -              +4.6 mV to +10.9 mV
 s3  0.84 / 0.15, 1.26 / 0.35     0.07 (0.43 at  -              stage 1 -5.2 mV, stages 2 to 6
                                  ss_cold)                      -3.5 mV to -4.8 mV
 === ============================ ============== ============== ===================================
 
 In s1 stability_mismatch still missed (stage 2 oscillated in one seed, 1.39 mV), as it did
-with the first cut's amplifier. The wider switches inject more charge when they open, and the
-NMOS's charge moves the offset upward, so s3 keeps the PMOS 1.5 times the NMOS.
+with the 0.42 um switches. The wider switches inject more charge when they open, and the
+NMOS's charge moves the offset upward. s1 moved the stages' offsets upward by about 4 mV, and
+the staircase then read 0 LSB at tt, ss_cold and ff_cold and 1 LSB at ss_hot, where the
+0.42 um switches give 1, 0, 1 and 1 LSB, so s1 went into the product with the first cut's
+amplifier. s3 was taken on with candidate A below, before the staircase had been run with
+either.
 
 Candidate A in every stage
 --------------------------

@@ -12,7 +12,7 @@ of the whole converter, characterised from the circuit at each corner, is delive
 simulations.
 
 Unless a line says otherwise, every figure here comes from the whole run ``signoff run
-signoff/thrush_ring.toml`` that ``make test`` made on 2026-12-20 on commit 7816978, which
+signoff/thrush_ring.toml`` that ``make test`` made on 2026-12-21 on commit 11a0333, which
 ended SIGNOFF OPEN. In that run every bench that holds stage 1 simulates its extracted
 layout (wiring capacitance from Magic), with stages 2 to 6 and the other blocks from their
 schematics. The model and agreement benches characterise that same circuit, and the block
@@ -139,14 +139,14 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - From
    * - staircase_typical
      - at most 1 LSB
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
      - x
    * - staircase
      - at most 1 LSB
      - 0
-     - 1
+     - 0
      - 1
      - x
    * - staircase_10msps
@@ -167,23 +167,23 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - 1.08
      - 1.08
      - x
-   * - **settling**
+   * - settling
      - at most 1.2 mV
-     - 0.0434
-     - 0.0456
-     - 1.22
+     - 0.0782
+     - 0.0921
+     - 0.453
      - x
-   * - **settling_mismatch**
+   * - settling_mismatch
      - at most 1.2 mV
-     - 0.634
+     - 0.0345
      -
-     - 2.83
+     - 0.606
      - x
    * - noise
      - at most 350 uV
      - 257
-     - 267
-     - 294
+     - 265
+     - 283
      - x
    * - comparator_offset
      - at most 20 mV
@@ -193,15 +193,15 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - s
    * - stability
      - at most 1 mV
-     - 0.0856
-     - 0.107
-     - 0.147
+     - 0.0775
+     - 0.144
+     - 0.324
      - x
    * - **stability_mismatch**
      - at most 1 mV
-     - 0.2
+     - 0.216
      -
-     - 2.26
+     - 1.39
      - x
    * - startup
      - at most 8 cycles
@@ -211,14 +211,14 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - x
    * - model_sndr
      - at least 46 dB
-     - 48.7
-     - 48.9
+     - 46.5
+     - 46.5
      - 49.1
      - m
    * - model_agreement
      - at most 1 LSB
-     - 0
-     - 0
+     - 1
+     - 1
      - 1
      - x+m
    * - logic_bench
@@ -253,39 +253,39 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - f
    * - residue_spread
      - at most 4 mV
-     - 0.537
-     - 1.81
-     - 3.35
+     - 0.627
+     - 1.91
+     - 3.4
      - x
    * - **stage_gain_error**
      - at most 0.2 %
-     - 0.124
-     - 0.127
+     - 0.0641
+     - 0.181
      - 0.281
      - x
    * - **stage_offset**
      - at most 0.5 mV
-     - 1.55
-     - 2.51
-     - 3.86
+     - 2.18
+     - 3.13
+     - 3.93
      - x
    * - **stage_deadzone**
      - at most 1 mV
-     - 0.23
-     - 0.23
-     - 0.384; no value at ss_hot
+     - 0.228
+     - 0.228
+     - 0.361; no value at ss_hot
      - x
    * - **stage_recovery**
      - at most 0.5 mV
-     - 0.203
-     - 0.203
-     - 0.546
+     - 0.133
+     - 0.133
+     - 0.685
      - x
    * - noise_amplifier_share
      - at least 10 uV
      - 151
-     - 185
-     - 233
+     - 182
+     - 219
      - x
    * - clock_gap
      - 1.5 to 4 ns
@@ -356,17 +356,17 @@ Each row at each corner, in the same run:
      - Samples
    * - staircase_typical
      - at most 1 LSB
-     - 1 x
+     - 0 x
      -
      -
      -
      -
    * - staircase
      - at most 1 LSB
-     - 1 x
-     - 1 x
      - 0 x
      - 1 x
+     - 0 x
+     - 0 x
      -
    * - staircase_10msps
      - at most 1 LSB
@@ -389,24 +389,24 @@ Each row at each corner, in the same run:
      -
      -
      -
-   * - **settling**
+   * - settling
      - at most 1.2 mV
-     - 0.0456 x
-     - 1.22 x
-     - 1.18 x
-     - 0.0434 x
+     - 0.0921 x
+     - 0.168 x
+     - 0.453 x
+     - 0.0782 x
      -
-   * - **settling_mismatch**
+   * - settling_mismatch
      - at most 1.2 mV
      -
      -
      -
      -
-     - 0.634 x to 2.83 x, 5 at ss_hot
+     - 0.0345 x to 0.606 x, 5 at ss_hot
    * - noise
      - at most 350 uV
-     - 267 x (temp=85)
-     - 294 x (temp=85)
+     - 265 x (temp=85)
+     - 283 x (temp=85)
      -
      - 257 x (temp=85)
      -
@@ -419,10 +419,10 @@ Each row at each corner, in the same run:
      -
    * - stability
      - at most 1 mV
-     - 0.107 x
-     - 0.139 x
-     - 0.147 x
-     - 0.0856 x
+     - 0.144 x
+     - 0.271 x
+     - 0.324 x
+     - 0.0775 x
      -
    * - **stability_mismatch**
      - at most 1 mV
@@ -430,7 +430,7 @@ Each row at each corner, in the same run:
      -
      -
      -
-     - 0.2 x to 2.26 x, 5 at ss_cold
+     - 0.216 x to 1.39 x, 5 at ss_cold
    * - startup
      - at most 8 cycles
      - 5 x
@@ -440,14 +440,14 @@ Each row at each corner, in the same run:
      -
    * - model_sndr
      - at least 46 dB
-     - 48.9 m
+     - 46.5 m
      - 49.1 m
-     - 49.1 m
-     - 48.7 m
+     - 49 m
+     - 48.3 m
      -
    * - model_agreement
      - at most 1 LSB
-     - 0 x+m
+     - 1 x+m
      - 1 x+m
      - 1 x+m
      - 1 x+m
@@ -489,43 +489,43 @@ Each row at each corner, in the same run:
      -
    * - residue_spread
      - at most 4 mV
-     - 1.81 x
-     - 0.603 x
-     - 0.537 x
-     - 3.35 x
+     - 1.91 x
+     - 0.627 x
+     - 0.789 x
+     - 3.4 x
      -
    * - **stage_gain_error**
      - at most 0.2 %
-     - 0.127 x
-     - 0.195 x
-     - 0.124 x
+     - 0.181 x
+     - 0.155 x
+     - 0.0641 x
      - 0.281 x
      -
    * - **stage_offset**
      - at most 0.5 mV
-     - 2.51 x
-     - 2.07 x
-     - 1.55 x
-     - 3.86 x
+     - 3.13 x
+     - 2.18 x
+     - 3.38 x
+     - 3.93 x
      -
    * - **stage_deadzone**
      - at most 1 mV
-     - 0.23 x
+     - 0.228 x
      - no value
-     - 0.384 x
-     - 0.339 x
+     - 0.361 x
+     - 0.346 x
      -
    * - **stage_recovery**
      - at most 0.5 mV
-     - 0.203 x
-     - 0.375 x
-     - 0.546 x
-     - 0.367 x
+     - 0.133 x
+     - 0.685 x
+     - 0.676 x
+     - 0.408 x
      -
    * - noise_amplifier_share
      - at least 10 uV
-     - 185 x (temp=85)
-     - 233 x (temp=85)
+     - 182 x (temp=85)
+     - 219 x (temp=85)
      -
      - 151 x (temp=85)
      -
@@ -593,16 +593,16 @@ Each row at each corner, in the same run:
      - 4.08 s
      -
 
-At tt, ss_hot and ff_cold every staircase level reads one code below ideal, and at ss_cold
-every level is exact. The whole transfer is shifted, because every ring amplifier rests
-0.4 mV to 3.5 mV below the level at which it was auto-zeroed (row stage_offset), which adds
-up to more than half an LSB at the input. The staircase row allows 1 LSB and is met at every
-corner and in each of the three mismatch samples.
+At tt, ss_cold and ff_cold every staircase level reads its ideal code, and at ss_hot 13 of
+the 20 levels read one code below. The converter's offset comes from the rest point of the
+ring amplifiers and from the charge that the summing-node switches inject when they open (row
+stage_offset). The staircase row allows 1 LSB and is met at every corner and in each of the
+three mismatch samples.
 
-The model reproduces that shift. On the 20 staircase levels its codes equal the transistors'
-at tt and differ by one code at 1 level at ss_hot, 6 at ss_cold and 11 at ff_cold (row
-model_agreement). At ff_cold the model reads one code lower at the bottom of the range and one
-code higher at the top, so its transfer is about 0.8 % steeper than the transistors'.
+The model follows the transistors within one code. On the 20 staircase levels its codes
+differ by one code at 11 levels at tt, 8 at ss_hot, 8 at ss_cold and 8 at ff_cold (row
+model_agreement). At tt and ss_hot the model reads one code lower, at ff_cold one code higher,
+and at ss_cold four levels each way.
 
 Power
 -----
@@ -629,8 +629,8 @@ At 85 C, in uV rms at the input:
 ========== ============ ============ ============ ============
 Corner     Amplifier    Sampling     Auto-zero    Total
 ========== ============ ============ ============ ============
-tt         185          111          157          267
-ss_hot     233          103          146          294
+tt         182          111          157          265
+ss_hot     219          103          146          283
 ff_cold    151          120          170          257
 ========== ============ ============ ============ ============
 
@@ -648,20 +648,22 @@ mismatch):
 Corner     SNDR (dB)  SFDR (dB)  ENOB     Noise (uV) No dead    Agreement
                                                      zone read  (LSB)
 ========== ========== ========== ======== ========== ========== ==========
-tt         48.86      67.0       7.82     267        0          0
-ss_hot     49.11      65.6       7.87     285        2          1
-ss_cold    49.06      68.3       7.86     299        0          1
-ff_cold    48.66      62.3       7.79     255        0          1
+tt         46.53      57.9       7.44     262        0          1
+ss_hot     49.13      65.1       7.87     277        2          1
+ss_cold    49.05      66.8       7.85     275        0          1
+ff_cold    48.35      60.6       7.74     253        0          1
 ========== ========== ========== ======== ========== ========== ==========
 
 "No dead zone read" counts the stages whose dead-zone test saw no answer in the model's
 characterisation, which the model then takes without a dead zone. At ss_hot these are
-stages 5 and 6 (the stage_deadzone row).
+stages 3 and 6 of the model's mismatch sample. In the nominal stage deck only stage 6 gave
+none there (the stage_deadzone row).
 
 DNL and INL come from a 65536-sample sine histogram of the model at each corner, with the
 code edges taken from the cumulative histogram and the INL against the straight line through
-the first and last inner code. They were made by ``make linearity`` on 2026-12-20 from the
-same commit, whose model bench ran again at the four corners for it:
+the first and last inner code. They were made by ``make linearity`` on 2026-12-20 on commit
+7816978, with the 0.42 um summing-node switches in stages 2 to 6, and have not been made
+again since those switches were widened:
 
 ========== ============ ============ ============ ============
 Corner     DNL min      DNL max      INL min      INL max
@@ -751,30 +753,45 @@ conversions. Its figures at each corner, with stage 1 extracted:
 Stage            tt         ss_hot     ss_cold    ff_cold
 ================ ========== ========== ========== ==========
 Gain error (%)
-1                -0.127     -0.061     -0.029     -0.271
-2                -0.097     -0.060     -0.053     -0.197
-3                -0.111     -0.082     -0.057     -0.280
-4                -0.112     -0.012     -0.045     -0.281
-5                -0.050     -0.058     -0.064     -0.261
-6                +0.113     +0.195     +0.124     -0.147
+1                -0.082     -0.056     -0.020     -0.273
+2                -0.176     -0.060     -0.056     -0.197
+3                -0.087     -0.093     -0.063     -0.279
+4                -0.181     -0.060     -0.051     -0.281
+5                -0.084     -0.068     -0.064     -0.274
+6                +0.100     +0.155     -0.050     -0.251
+Offset (mV)
+1                -6.27      -4.35      -3.39      -7.73
+2                +1.01      -1.83      +2.01      +2.79
+3                +2.37      +0.02      +6.53      +7.86
+4                +2.97      -1.12      +6.07      +7.61
+5                +2.39      -0.00      +6.53      +7.86
+6                +2.77      -0.87      +6.75      +7.61
 Rest point (mV)
-1                -2.37      -1.01      -1.50      -3.45
-2                -1.78      -1.41      -1.41      -0.79
-3                -1.64      -0.51      -1.15      -0.56
-4                -1.71      -1.26      -1.29      -0.47
-5                -1.60      none       -1.14      -0.47
-6                -1.59      none       -1.19      -0.36
+1                -2.06      -1.07      -1.55      -3.42
+2                +1.40      -1.15      -1.06      -0.84
+3                -1.00      +0.56      -0.55      -0.63
+4                +2.10      -0.95      -0.89      -0.55
+5                -1.00      +0.57      -0.56      -0.61
+6                +2.15      none       -0.82      -0.55
 Dead zone (mV)
-1                0.21       0.34       0.38       0.34
-2                0.16       0.20       0.24       0.24
+1                0.23       0.32       0.36       0.35
+2                0.16       0.19       0.23       0.24
 3                0.21       0.28       0.22       0.26
-4                0.21       0.36       0.22       0.26
-5                0.21       none       0.21       0.26
-6                0.23       none       0.34       0.25
+4                0.21       0.30       0.22       0.26
+5                0.21       0.29       0.22       0.26
+6                0.23       none       0.34       0.24
+Rest current (uA)
+1                0.275      0.207      0.312      0.199
+2                0.124      0.084      0.142      0.115
+3                0.067      0.034      0.060      0.092
+4                0.067      0.033      0.060      0.093
+5                0.067      0.033      0.060      0.093
+6                0.055      0.017      0.040      0.090
 ================ ========== ========== ========== ==========
 
-The rest point is the amplifier's gate (g) at the end of a quiet conversion less its level
-at the end of auto-zero. The dead zone is the span of the summing node over which a slow
+The offset is the stage's residue error at VCM, at its output. The rest point is the
+amplifier's gate (g) at the end of a quiet conversion less its level at the end of auto-zero,
+and the rest current the geometric mean of the output NMOS and PMOS currents there. The dead zone is the span of the summing node over which a slow
 charge ramp into it draws no answer from the loop. "none" means that the dead-zone test saw
 no answer, because the loop still creeps when the test starts (see the note "Ring
 amplifier"). The fits of stages 5 and 6 hold fewer conversions, because the lowest levels
@@ -784,8 +801,10 @@ by 1 mV to 2 mV, so their gain errors lean on one end (stage 6 reads positive).
 Extracted and schematic
 -----------------------
 
-The schematic figures come from ``signoff sim signoff/thrush_ring.toml staircase settling
-stage stability noise startup --schematic --samples 0`` of 2026-12-20 on commit 17f81ad,
+This comparison was made before the summing-node switches of stages 2 to 6 were widened, and
+has not been made again. The schematic figures come from ``signoff sim signoff/thrush_ring.toml
+staircase settling stage stability noise startup --schematic --samples 0`` of 2026-12-20 on
+commit 17f81ad,
 which simulates the schematic of stage 1 in place of its layout. The extracted figures beside
 them are from the whole run on that commit. Both ran the same circuits as above with the
 earlier benches (a stage deck of stages 1, 2, 3 and a stage-6 build, and the default solver

@@ -274,7 +274,8 @@ are listed here. Figures in the fix column name their run.
      - Serious
      - ``benches/stage1_settling.sp`` now holds clock_gen, the ladder and a schematic
        stage 2 around the extracted stage 1 (the converter's settling deck), and
-       ``signoff/stage1.toml`` runs it at the four locked corners.
+       ``signoff/stage1.toml`` runs it at the four locked corners: 0.08 mV to 0.45 mV in
+       the ``make test`` of 2026-12-21.
      - Row settling of ``signoff/stage1.toml``
    * - E5
      - The converter missed its staircase at ff and fs, 85 C, 1.7 V (2 LSB and 3 LSB).
@@ -285,12 +286,16 @@ are listed here. Figures in the fix column name their run.
    * - E6
      - One fixed bias pair cannot hold the dead zone over process, temperature and mismatch.
      - Serious
-     - Open. Three changes of the bias were built (attempts record, candidates A to C).
-       Candidate A, a replica chain whose current follows the output stage's headroom,
-       met stability_mismatch (0.46 mV to 0.65 mV) and settling at ss_hot (0.71 mV) with
-       stage 1 redrawn, but moved the converter's offset so that the locked staircase rows
-       read 2 LSB at ss_cold, so the first cut stays in the product.
-     - Attempts record; design-failure notes on the candidates
+     - In part. The settling misses came from the next stage's summing switch, which is now
+       four times wider in stages 2 to 6: settling reads 0.08 mV to 0.45 mV at the four
+       corners and 0.03 mV to 0.61 mV over the five seeds in the ``make test`` of
+       2026-12-21. stability_mismatch still misses in one seed (1.39 mV). Three changes of
+       the bias were built (attempts record, candidates A to C). Candidate A, a replica chain
+       whose current follows the output stage's headroom, met stability_mismatch (0.46 mV to
+       0.65 mV) with stage 1 redrawn, but moved the converter's offset so that the locked
+       staircase rows read 2 LSB at ss_cold, so the first cut's amplifier stays.
+     - Rows settling, settling_mismatch and stability_mismatch; attempts record;
+       design-failure notes
 
 Review of the ring amplifier bias plan
 --------------------------------------

@@ -121,31 +121,36 @@ Known limits of this cut
 ------------------------
 
 The figures below come from the whole run ``signoff run signoff/thrush_ring.toml`` that
-``make test`` made on 2026-12-20 on commit 7816978, with stage 1 extracted, and from the
-crossed-corner record of the same day. Each miss stands in ``signoff/pending``.
+``make test`` made on 2026-12-21 on commit 11a0333, with stage 1 extracted, and from the
+crossed rows of the same run. Each miss stands in ``signoff/pending``.
 
-The auto-zero stores the input inverter's trip point, not the whole amplifier's, so every
-loop comes to rest 0.4 mV to 3.5 mV below the level at which it was auto-zeroed. Referred to
-the summing node, the stage offsets are 1.5 mV to 3.9 mV against the 0.5 mV of the error
-budget. Added up over the pipeline, they shift the transfer by more than half an LSB, and
-every staircase code reads one below ideal at tt, ss_hot and ff_cold.
+The auto-zero stores the input inverter's trip point, not the whole amplifier's, so stage 1
+comes to rest 1.1 mV to 3.4 mV below the level at which it was auto-zeroed. The summing-node
+switches of stages 2 to 6 are four times wider than the minimum, so that the stage ahead
+settles into them quickly, and the charge they inject when they open puts the residues of
+stages 3 to 6 up to 7.9 mV high at ss_cold and ff_cold. Referred to the summing node, the
+stage offsets are 2.2 mV to 3.9 mV against the 0.5 mV of the error budget. Over the pipeline
+they add up to less than half an LSB at tt, ss_cold and ff_cold, where every staircase level
+reads its ideal code, and 13 of 20 levels read one code below at ss_hot.
 
-The gain near balance is finite, so the stage gain error is 0.28 % at ff_cold (stages 3 and
-4), against 0.2 %, and 0.12 % to 0.19 % at the other corners.
+The gain near balance is finite, so the stage gain error is 0.28 % at ff_cold (0.20 % to
+0.28 % in every stage), against 0.2 %, and 0.06 % to 0.18 % at the other corners.
 
-At ss_hot the residue near 0.3 V approaches through a slow tail, with the output NMOS in
-weak inversion. Stage 1 is 1.22 mV from its final value 40 ns into amplification, against
-1.2 mV, and up to 2.83 mV in the worst of five mismatch samples. In the same tail the
-dead-zone tests of stages 5 and 6 see no answer, so the stage deck gives no dead zone for
-them there. At ss_cold the residue is still settling at the sampling instant, so the
-conversion after an input beyond the range differs by 0.55 mV from one after an input inside
-it.
+Settling is 0.08 mV to 0.45 mV 40 ns into amplification at the four corners, and at most
+0.61 mV over the five mismatch samples at ss_hot. At ss_hot the stage-6 loop, whose output
+stage rests at 17 nA, still creeps when the dead-zone test starts, so the stage deck gives no
+dead zone for it there. At ss_hot and ss_cold the residue still moves at the sampling
+instant, so the conversion after an input beyond the range differs by 0.69 mV and 0.68 mV
+from one after an input inside it.
 
-Where the loop answers, the dead zone is 0.16 mV to 0.38 mV at the summing node. Under
-mismatch at ss_cold one sample of five leaves stage 2 without a dead zone, and it rings by
-2.26 mV.
+Where the loop answers, the dead zone is 0.16 mV to 0.36 mV at the summing node. Under
+mismatch at ss_cold one sample of five leaves stage 2 without a dead zone, and it oscillates
+with 1.39 mV.
 
 Off the locked corners the rest point and the dead zone follow the balance of NMOS and PMOS.
-At fs, 85 C and 1.7 V the slow output PMOS cannot pull the loop back in time: in the
-crossed run of the same ``make test`` settling is 9.3 mV, the gain error 1.67 % and the
-ringing 1.65 mV. The sf and ff crossings at 1.7 V also miss settling or gain. Every attempt that moved these figures is in the attempts record.
+At fs, 85 C and 1.7 V the second stage's slow PMOS raises vcn late: in the crossed run of the
+same ``make test`` settling is 4.6 mV, the stage gain error 1.43 %, the ringing of stage 6
+1.45 mV (a tail, not an oscillation) and the staircase 3 LSB. At ff, 85 C, 1.7 V the staircase
+reads 2 LSB with a gain error of 0.97 %, and at sf, 0 C, 1.7 V settling is 2.4 mV. Every
+attempt that moved these figures, and the three changes of the bias that were built against
+them, are in the attempts record.

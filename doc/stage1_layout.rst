@@ -255,11 +255,12 @@ typical corner with:
 
    signoff sim signoff/thrush_ring.toml settling --corner tt --samples 0 -j 1
 
-``signoff/stage1.toml`` also runs stage 1 alone, extracted, with the sampling network of
-stage 2 as its load (``benches/stage1_settling.sp``). In the whole run of that
-configuration made by ``make test`` on 2026-12-20 its residue error 40 ns into amplification
-was 0.14 mV at tt, 0.64 mV at ss_hot and 0.16 mV at ff_cold, against 1.2 mV. The extracted
-figures of the whole converter stand beside the schematic ones in the datasheet.
+``signoff/stage1.toml`` also runs the extracted stage 1 with its neighbours as schematics
+(``benches/stage1_settling.sp``): phases from clock_gen, thresholds from the ladder, and
+stage 2 as its load, at the four locked corners. In the whole run of that configuration made
+by ``make test`` on 2026-12-21 on commit 11a0333 its residue error 40 ns into amplification
+was 0.09 mV at tt, 0.17 mV at ss_hot, 0.45 mV at ss_cold and 0.08 mV at ff_cold, against
+1.2 mV. The extracted figures of the whole converter stand in the datasheet.
 
 ======================================  =========================================
 Check                                   Result
@@ -267,7 +268,7 @@ Check                                   Result
 DRC, kit KLayout deck                   no errors
 DRC, Magic full rules                   no errors, including tap distance
 LVS (Magic and netgen)                  match, 101 transistors, sizes within 1 %
-Stage 1 alone, extracted                0.14 mV to 0.64 mV at 40 ns, met
+Stage 1 with its neighbours, extracted   0.08 mV to 0.45 mV at 40 ns, met
 ======================================  =========================================
 
 Density, antenna rules and wire resistance (``parasitics = "c"``) were not checked.

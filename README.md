@@ -22,45 +22,43 @@ redundant stage codes. Every analog block is hand-written SPICE on the kit's 1.8
 ## Results
 
 The table below is from the whole run `signoff run signoff/thrush_ring.toml` that `make test`
-made on 2026-12-20 on commit 7816978. That run ended SIGNOFF OPEN, with all three planted
-faults of that configuration caught. It was printed by
+made on 2026-12-21 on commit 11a0333, whose circuits and benches are those of this commit. That
+run ended SIGNOFF OPEN. It was printed by
 `scripts/results_table.py --config signoff/thrush_ring.toml --run build/signoff/thrush_ring`.
 A figure marked x comes from a bench that holds the extracted stage 1, with stages 2 to 6 and
 the other blocks from their schematics, and one marked s from the schematics alone. m marks
 the real-number model (characterised on the same circuit), x+m the transistor staircase
 against the model, r the correction logic's RTL in Icarus and f its routed layout from the
 OpenROAD flow. Rows in bold miss their limit or have no figure, and each stands in
-`signoff/pending` with its reason. A `.ci/run` on a fresh clone of commit 0ab1425, which
-holds the same design and benches, gave exactly the same figures for all three configurations
-in 24.3 minutes.
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
 |---|---|---|---|---|---|---|
-| staircase_typical | at most 1 LSB | 1 x |  |  |  |  |
-| staircase | at most 1 LSB | 1 x | 1 x | 0 x | 1 x |  |
+| staircase_typical | at most 1 LSB | 0 x |  |  |  |  |
+| staircase | at most 1 LSB | 0 x | 1 x | 0 x | 0 x |  |
 | staircase_10msps | at most 1 LSB | 1 x (fclk=1e+07) |  |  |  |  |
 | staircase_mismatch | at most 1 LSB |  |  |  |  | 0 x to 1 x, 3 at ss_hot |
 | power | at most 2.2 mW | 1.08 x |  |  |  |  |
-| **settling** | at most 1.2 mV | 0.0456 x | 1.22 x | 1.18 x | 0.0434 x |  |
-| **settling_mismatch** | at most 1.2 mV |  |  |  |  | 0.634 x to 2.83 x, 5 at ss_hot |
-| noise | at most 350 uV | 267 x (temp=85) | 294 x (temp=85) |  | 257 x (temp=85) |  |
+| settling | at most 1.2 mV | 0.0921 x | 0.168 x | 0.453 x | 0.0782 x |  |
+| settling_mismatch | at most 1.2 mV |  |  |  |  | 0.0345 x to 0.606 x, 5 at ss_hot |
+| noise | at most 350 uV | 265 x (temp=85) | 283 x (temp=85) |  | 257 x (temp=85) |  |
 | comparator_offset | at most 20 mV | 8.41 s (sigma of 30 samples) |  |  |  |  |
-| stability | at most 1 mV | 0.107 x | 0.139 x | 0.147 x | 0.0856 x |  |
-| **stability_mismatch** | at most 1 mV |  |  |  |  | 0.2 x to 2.26 x, 5 at ss_cold |
+| stability | at most 1 mV | 0.144 x | 0.271 x | 0.324 x | 0.0775 x |  |
+| **stability_mismatch** | at most 1 mV |  |  |  |  | 0.216 x to 1.39 x, 5 at ss_cold |
 | startup | at most 8 cycles | 5 x | 5 x | 5 x | 5 x |  |
-| model_sndr | at least 46 dB | 48.9 m | 49.1 m | 49.1 m | 48.7 m |  |
-| model_agreement | at most 1 LSB | 0 x+m | 1 x+m | 1 x+m | 1 x+m |  |
+| model_sndr | at least 46 dB | 46.5 m | 49.1 m | 49 m | 48.3 m |  |
+| model_agreement | at most 1 LSB | 1 x+m | 1 x+m | 1 x+m | 1 x+m |  |
 | logic_bench | at most 0 failures | 0 r |  |  |  |  |
 | logic_reset | at most 0 outputs | 0 r |  |  |  |  |
 | flow_setup_slack | at least 0 ns | 28.5 f |  |  |  |  |
 | flow_hold_slack | at least 0 ns | 0.201 f |  |  |  |  |
 | flow_violations | at most 0 violations | 0 f |  |  |  |  |
-| residue_spread | at most 4 mV | 1.81 x | 0.603 x | 0.537 x | 3.35 x |  |
-| **stage_gain_error** | at most 0.2 % | 0.127 x | 0.195 x | 0.124 x | 0.281 x |  |
-| **stage_offset** | at most 0.5 mV | 2.51 x | 2.07 x | 1.55 x | 3.86 x |  |
-| **stage_deadzone** | at most 1 mV | 0.23 x | no value | 0.384 x | 0.339 x |  |
-| **stage_recovery** | at most 0.5 mV | 0.203 x | 0.375 x | 0.546 x | 0.367 x |  |
-| noise_amplifier_share | at least 10 uV | 185 x (temp=85) | 233 x (temp=85) |  | 151 x (temp=85) |  |
+| residue_spread | at most 4 mV | 1.91 x | 0.627 x | 0.789 x | 3.4 x |  |
+| **stage_gain_error** | at most 0.2 % | 0.181 x | 0.155 x | 0.0641 x | 0.281 x |  |
+| **stage_offset** | at most 0.5 mV | 3.13 x | 2.18 x | 3.38 x | 3.93 x |  |
+| **stage_deadzone** | at most 1 mV | 0.228 x | no value | 0.361 x | 0.346 x |  |
+| **stage_recovery** | at most 0.5 mV | 0.133 x | 0.685 x | 0.676 x | 0.408 x |  |
+| noise_amplifier_share | at least 10 uV | 182 x (temp=85) | 219 x (temp=85) |  | 151 x (temp=85) |  |
 | clock_gap | 1.5 to 4 ns | 2.25 s | 3.07 s | 3 s | 1.73 s |  |
 | clock_early_lead_min | at least 1 ns | 1.56 s | 2.17 s | 2.04 s | 1.16 s |  |
 | clock_early_lead_max | at most 2.5 ns | 1.56 s | 2.17 s | 2.04 s | 1.16 s |  |
@@ -72,38 +70,42 @@ in 24.3 minutes.
 | ladder_current | at most 5 uA | 3.49 s | 3.02 s | 3.16 s | 4.08 s |  |
 
 Corners: tt is 1.8 V and 27 C, ss_hot 1.7 V and 85 C, ss_cold 1.7 V and 0 C, ff_cold 1.9 V
-and 0 C. The noise rows run at 85 C at each of their corners. At tt, ss_hot and ff_cold every
-staircase code reads one below ideal, and at ss_cold every code is exact. The converter's
-input-referred offset comes from the rest point of the ring amplifiers (row stage_offset).
-Power at 5 MS/s is 1.08 mW at tt, 0.69 mW at ss_hot, 0.37 mW at ss_cold and 2.02 mW at
-ff_cold, from the same staircase runs. The model's SNDR is 48.7 dB to 49.1 dB near Nyquist,
-and the correction logic meets timing at 10 MHz with 0.20 ns of hold slack, in 2071 um2.
+and 0 C. The noise rows run at 85 C at each of their corners. At tt, ss_cold and ff_cold every
+staircase level reads its ideal code, and at ss_hot 13 of the 20 levels read one code below.
+The converter's input-referred offset comes from the rest point of the ring amplifiers and the
+charge of the summing-node switches (row stage_offset). Power at 5 MS/s is 1.08 mW at tt,
+0.69 mW at ss_hot, 0.37 mW at ss_cold and 2.02 mW at ff_cold, from the same staircase runs.
+The model's SNDR is 46.5 dB to 49.1 dB near Nyquist, and the correction logic meets timing at
+10 MHz with 0.20 ns of hold slack, in 2071 um2.
 
 `signoff run signoff/stage1.toml` in the same `make test` ended SIGNOFF PASS. DRC and LVS of
-the drawn stage 1 are clean, its planted layout fault is caught, and its one row runs stage 1
-alone, extracted, with the sampling network of stage 2 as its load:
+the drawn stage 1 are clean, its planted layout fault is caught, and its one row runs the
+extracted stage 1 with its neighbours as schematics: phases from clock_gen, thresholds from
+the ladder, and stage 2 as its load.
 
-| Row | Limit | tt | ss_hot | ff_cold | Samples |
-|---|---|---|---|---|---|
-| settling | at most 1.2 mV | 0.141 x | 0.637 x | 0.157 x |  |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
+|---|---|---|---|---|---|---|
+| settling | at most 1.2 mV | 0.0921 x | 0.168 x | 0.453 x | 0.0782 x |  |
 
 `signoff run signoff/crossed.toml` in the same `make test` ended SIGNOFF OPEN. Its rows hold
 the worst of the crossed corners, every one missed. The record "Crossed corners" holds every
-short bench at all fourteen crossings. It was made the same day with the earlier stage deck
-(stages 1, 2, 3 and a stage-6 build) and the default solver:
+short bench at the fourteen crossings of 2026-12-20. It was made with the earlier stage deck
+(stages 1, 2, 3 and a stage-6 build), the default solver and the 0.42 um summing-node
+switches, and has not been made again:
 
-| Row | Limit | ss_cold_high | ff_hot_low | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high | sf_hot_low | sf_cold_high | sf_cold_low | sf_hot_high | fs_hot_low | fs_cold_high | fs_cold_low | fs_hot_high | Samples |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| **settling** | at most 1.2 mV |  |  |  |  |  |  |  |  | 6.87 x |  | 9.28 x |  |  |  |  |
-| **residue_spread** | at most 4 mV |  | 7.48 x |  |  |  |  |  |  |  |  | 9.85 x |  |  |  |  |
-| **stability** | at most 1 mV |  |  |  |  |  |  |  |  |  |  | 1.65 x |  |  |  |  |
-| **stage_gain_error** | at most 0.2 % |  | 0.686 x |  |  |  |  |  |  |  |  | 1.67 x |  |  |  |  |
-| **stage_recovery** | at most 0.5 mV |  | 6.56 x |  |  |  |  |  |  |  |  | 119 x |  |  |  |  |
-| **stage_offset** | at most 0.5 mV |  | 4.81 x |  |  |  |  |  |  |  |  | 7.44 x |  |  |  |  |
-| **stage_deadzone** | at most 1 mV |  |  |  |  |  |  |  |  |  |  | no value |  |  |  |  |
+| Row | Limit | ss_cold_high | ff_hot_low | ff_hot_high | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high | sf_hot_low | sf_cold_high | sf_cold_low | sf_hot_high | fs_hot_low | fs_cold_high | fs_cold_low | fs_hot_high | Samples |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| **staircase** | at most 1 LSB |  | 2 x |  |  |  |  |  |  |  |  |  | 3 x |  |  |  |  |
+| **settling** | at most 1.2 mV |  |  |  |  |  |  |  |  |  | 2.36 x |  | 4.56 x |  |  |  |  |
+| **residue_spread** | at most 4 mV |  | 7.95 x |  |  |  |  |  |  |  |  |  | 9.24 x |  |  |  |  |
+| **stability** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  | 1.45 x |  |  |  |  |
+| **stage_gain_error** | at most 0.2 % |  | 0.97 x |  |  |  |  |  |  |  |  |  | 1.43 x |  |  |  |  |
+| **stage_recovery** | at most 0.5 mV |  | 4.82 x |  |  |  |  |  |  |  |  |  | 15.9 x |  |  |  |  |
+| **stage_offset** | at most 0.5 mV |  | 5 x |  |  |  |  |  |  |  |  |  | 10.1 x |  |  |  |  |
+| **stage_deadzone** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  | no value |  |  |  |  |
 
-The crossings are ss at 0 C and 1.9 V (ss_cold_high), ff at 85 C and 1.7 V (ff_hot_low), tt
-with passives high and low, ss and ff with their passives at the opposite extreme, and sf and
+The crossings are ss at 0 C and 1.9 V (ss_cold_high), ff at 85 C and 1.7 V (ff_hot_low), ff
+at 85 C and 1.9 V (ff_hot_high), tt with passives high and low, ss and ff with their passives at the opposite extreme, and sf and
 fs at both temperature and supply extremes. The datasheet sets the extracted figures beside
 the schematic ones and gives each row's least, typical and largest figure.
 
@@ -129,11 +131,18 @@ Draw stage 1 into `build/layout/stage1.gds`:
 
     make layout
 
-Run the short benches once at the fourteen crossed corners and write their record,
-"Crossed corners", into `doc/` (about 120 CPU-minutes and 20 minutes on eight cores, outside
-CI):
+Run the staircase and the short benches once at the fifteen crossed corners and write their
+record, "Crossed corners", into `doc/` (outside CI; the fourteen crossings without the
+staircase took about 120 CPU-minutes, and the staircase adds about 5 CPU-minutes a crossing on
+an idle machine):
 
     make crossed
+
+Run the stage deck with 50 mismatch seeds at ss_cold and ss_hot, settling at ss_hot and
+stability at ss_cold with 50 seeds each, and write the record of each stage's rest current and
+every seed's figures into `doc/` (outside CI, several hundred CPU-minutes):
+
+    make mismatch
 
 Characterise the four corners with the model bench, then run the model's 65536-sample sine
 histogram and its frequency and amplitude sweeps, and write the record "Model linearity"
