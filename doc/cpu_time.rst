@@ -3,10 +3,31 @@ CPU time
 
 Every ngspice run uses one thread, and the OpenROAD flow two. ``make test`` runs the three
 configurations side by side on the 8-core machine: ``signoff/thrush_ring.toml`` on eight
-jobs, ``signoff/stage1.toml`` and ``signoff/crossed.toml`` on one each, so the machine is
-oversubscribed while the crossed corners run. The ``make test`` of 2026-12-20 on commit
-7816978 took 26.5 minutes of wall time and 163 CPU-minutes of user time
-(``/usr/bin/time``), on an otherwise idle machine. The converter's configuration took 18.6
+jobs, ``signoff/crossed.toml`` on two and ``signoff/stage1.toml`` on one, so the machine is
+oversubscribed while the crossed corners run.
+
+The ``make test`` of 2026-12-21 on commit 11a0333 took 61.3 minutes of wall time and 355
+CPU-minutes (user 352.8, system 2.3, from ``/usr/bin/time``). For its last 16 minutes, while
+the converter's planted faults ran, a clean-clone ``.ci/run`` shared the machine with it. That
+is 80 CPU-minutes more than the 275 of the clean-clone run of 2026-12-20 that the design
+review quotes, and far over the 150 CPU-minutes that CI must come under. The rows added since
+then cost most of it: the staircase at two crossings (10.9 and 11.2 minutes a run here), and
+the stage-1 row with clock_gen, the ladder and a schematic stage 2 at four corners (2.6 to
+7.7 minutes a run), which runs the same deck and netlist as the converter's settling row. The
+converter's staircase took 11.6 minutes at tt and its stage deck 9.8 minutes, against 4.4 to
+5.5 minutes and 4.6 to 5.1 minutes in the table below, because the machine was loaded.
+
+``.ci/run`` on a fresh clone of commit 1912fee (the circuits and benches of 11a0333, with
+``signoff/pending`` and the documents of that run), with an empty HOME, ended with exit
+status 0 in 50.3 minutes of wall time and 307 CPU-minutes (user 304.6, system 2.0, from
+``/usr/bin/time``). Its first 16 minutes shared the machine with the end of the
+``make test`` above. All three configurations gave the same figures as that ``make test``.
+
+The rest of this note is from the runs of 2026-12-20.
+
+The ``make test`` of 2026-12-20 on commit 7816978 ran ``signoff/crossed.toml`` and
+``signoff/stage1.toml`` on one job each. It took 26.5 minutes of wall time and 163
+CPU-minutes of user time (``/usr/bin/time``), on an otherwise idle machine. The converter's configuration took 18.6
 minutes for its rows and 7.6 minutes for its three planted faults, and set the wall time.
 The crossed corners took 14.2 minutes and stage 1 1.2 minutes beside it.
 

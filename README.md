@@ -30,7 +30,9 @@ the other blocks from their schematics, and one marked s from the schematics alo
 the real-number model (characterised on the same circuit), x+m the transistor staircase
 against the model, r the correction logic's RTL in Icarus and f its routed layout from the
 OpenROAD flow. Rows in bold miss their limit or have no figure, and each stands in
-`signoff/pending` with its reason.
+`signoff/pending` with its reason. A `.ci/run` on a fresh clone of commit 1912fee, which holds
+the same circuits and benches, gave the same figures for all three configurations in 50.3
+minutes.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
 |---|---|---|---|---|---|---|
