@@ -1,6 +1,6 @@
 * First-stage settling bench body, shared by the settling decks
 .param vdd=1.8 fclk=5e6
-.param tclk={1/fclk} tstop={8*tclk}
+.param tclk={1/fclk} tstop={13*tclk}
 
 * KLU solves this deck faster than the default solver
 .option klu
@@ -21,7 +21,8 @@ xclk clk phi1 phi1_n phi1e phi1e_n phi2 phi2_n phi2e phi2e_n vdd 0 clock_gen
 xlad vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 
 * inputs with the largest residue steps: near both ends of the range, each side of both
-* thresholds, and the ends themselves
+* thresholds, and the ends themselves; then inputs whose residues end mid-range (0.9 V to
+* 1.02 V), where neither output device is near a rail and the loop has the least damping
 * conversion k is sampled at falling edge k and amplified in the low phase after it
 * the first conversion only warms the stage up from its operating point
 vlevel level 0 pwl(0 0.9
@@ -30,7 +31,12 @@ vlevel level 0 pwl(0 0.9
 + {3.25*tclk} 1.49 {3.25*tclk+1n} 1.06
 + {4.25*tclk} 1.06 {4.25*tclk+1n} 0.74
 + {5.25*tclk} 0.74 {5.25*tclk+1n} 0.300
-+ {6.25*tclk} 0.300 {6.25*tclk+1n} 1.500)
++ {6.25*tclk} 0.300 {6.25*tclk+1n} 1.500
++ {7.25*tclk} 1.500 {7.25*tclk+1n} 0.90
++ {8.25*tclk} 0.90 {8.25*tclk+1n} 0.60
++ {9.25*tclk} 0.60 {9.25*tclk+1n} 0.6158
++ {10.25*tclk} 0.6158 {10.25*tclk+1n} 0.64
++ {11.25*tclk} 0.64 {11.25*tclk+1n} 0.66)
 rsrc level vin 5k
 chold vin 0 2p
 

@@ -8,7 +8,7 @@ import sys
 from staircase_codes import InputError, crossings, data_path, read_wrdata, value_at
 
 SIGNALS = ["r1", "phi1e", "phi2", "phi2e", "vin", "vdd", "hi1", "lo1", "vrefp", "vcm", "vrefn"]
-CONVERSIONS = range(2, 8)
+CONVERSIONS = range(2, 13)
 EARLY = 40e-9
 
 # The next stage samples as its early phase falls. Its switches and comparators kick r1 by

@@ -1,7 +1,8 @@
 * Actively biased ring amplifier
 * wi sets the input inverter and wo the output stage, so each stage scales them to its load.
+* w2 sets the second stage and wbn the bias NMOS, which together set the dead zone.
 * g, v1, vcp, vcn and x are brought out so that the schematic stages can carry their wire loads.
-.subckt ringamp sum out az az_n en en_n g v1 vcp vcn x vdd vss wi=4 wo=4
+.subckt ringamp sum out az az_n en en_n g v1 vcp vcn x vdd vss wi=4 wo=4 w2=1.5 wbn=0.63
 
 * auto-zero capacitor
 * 4 units (200 fF): its kT/C is 157 uV at 85 C in the noise bench
@@ -28,9 +29,9 @@ xsazp g az_n v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd
 
 * second stage
 * same ratio as the input inverter, so its trip point tracks over corners
-* 1.5 um and 0.75 um: more current through the pair returns vcp and vcn faster after a slew
-xm2p vcp v1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* w2 = 1.5 um (0.75 um NMOS): more current through the pair returns vcp and vcn faster after a slew
+xm2p vcp v1 vdd vdd sky130_fd_pr__pfet_01v8 w={w2} l=0.15 ad={0.29*w2} as={0.29*w2} pd={2*w2+0.58} ps={2*w2+0.58}
+xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w={w2/2} l=0.15 ad={0.145*w2} as={0.145*w2} pd={w2+0.58} ps={w2+0.58}
 
 * back-to-back bias pair between the second-stage drains
 * widths follow the second stage, so the drop across the pair stays as it was
@@ -38,8 +39,8 @@ xm2n vcn v1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd
 * vcp falls far enough that the output PMOS drives hard with 0.2 V across it at 1.7 V
 xmbp x vss vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.18 as=0.18 pd=1.83 ps=1.83
 * 1 um: with the high-threshold output PMOS, the dead zone no longer needs the 1.5 um that
-* left the output NMOS short of drive near 0.3 V at ss_hot
-xmbn x vdd vcn vss sky130_fd_pr__nfet_01v8 w=0.63 l=1.0 ad=0.18 as=0.18 pd=1.83 ps=1.83
+* left the output NMOS short of drive near 0.3 V at ss_hot; wbn = 0.63 um follows the second stage
+xmbn x vdd vcn vss sky130_fd_pr__nfet_01v8 w={wbn} l=1.0 ad={0.29*wbn} as={0.29*wbn} pd={2*wbn+0.58} ps={2*wbn+0.58}
 
 * output stage held off outside amplification
 xsvcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -28,7 +28,12 @@ xsn sum pse vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ring amplifier, auto-zeroed on the early phase and enabled only while amplifying
-xamp sum out pse pse_n pa pa_n g v1 vcp vcn x vdd vss ringamp wi=4 wo=4
+* w2 = 2.25 um and wbn = 1.26 um: a second stage 1.5 times as wide drives vcp and vcn faster,
+* and the bias NMOS of twice the width keeps the gap between them from growing where the
+* second-stage current is large (ff, 85 C). Together they narrow the spread of the output
+* stage's rest current over the corners: less of it at ss, 0 C, where the drawn stage rang when
+* its residue ended mid-range, and more at ff, 85 C, where its residue crept near 0.3 V.
+xamp sum out pse pse_n pa pa_n g v1 vcp vcn x vdd vss ringamp wi=4 wo=4 w2=2.25 wbn=1.26
 
 * feedback switch, closed while amplifying
 * 2 um and 4 um: 3.3 kOhm in series with 200 fF is far inside the 40 ns window

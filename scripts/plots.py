@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from settling_figures import EDGE_START  # noqa: E402
+from settling_figures import CONVERSIONS, EDGE_START  # noqa: E402
 from staircase_codes import crossings, read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "tt_fclk_10000000.0"]
@@ -52,15 +52,15 @@ def staircase(run, out):
 
 
 def settling(run, out):
-    path = os.path.join(run, "spec", "settling", "ss_hot", "settling.txt")
+    path = os.path.join(run, "spec", "settling", "ss_cold", "settling.txt")
     data = read_wrdata(path, ["r1", "phi2", "phi2e", "vdd"])
     half = data["vdd"][0] / 2
     starts, _ = crossings(data["time"], data["phi2"], half)
     _, samples = crossings(data["time"], data["phi2e"], EDGE_START * 2 * half)
     figure, axes = plt.subplots(figsize=(6, 3))
 
-    # Plot conversions 2 to 7 against their final value
-    for number in range(2, 8):
+    # Plot every conversion that the settling figures read against its final value
+    for number in CONVERSIONS:
         start = starts[number - 1]
         stop = next(moment for moment in samples if moment > start)
         first = bisect.bisect_left(data["time"], start)
@@ -75,8 +75,8 @@ def settling(run, out):
     axes.set_xlabel("time into amplification (ns)")
     axes.set_ylabel("residue - final (mV)")
     axes.set_ylim(-5, 5)
-    axes.legend(fontsize=7)
-    axes.set_title("Stage-1 residue at ss_hot, stage 1 extracted", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    axes.set_title("Stage-1 residue at ss_cold, stage 1 extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "settling.png"), dpi=80)
     print(f"plots: wrote {os.path.join(out, 'settling.png')}")

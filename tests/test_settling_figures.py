@@ -14,10 +14,15 @@ NS = 1e-9
 COLUMNS = ["r1", "phi1e", "phi2", "phi2e", "vin", "vdd", "hi1", "lo1", "vrefp", "vcm", "vrefn"]
 VREFP, VCM, VREFN = 1.4996, 0.9003, 0.3004
 
-# Input held by each conversion, and its 40 ns error and residue error in mV
-INPUTS = {1: 0.9, 2: 0.31, 3: 1.49, 4: 0.95, 5: 0.74, 6: 0.3, 7: 1.5, 8: 1.2}
-ERRORS = {1: 5.0, 2: 0.7, 3: -0.35, 4: 0.62, 5: -0.28, 6: 0.41, 7: -0.52, 8: -5.0}
-RESIDUES = {1: 20.0, 2: -3.7, 3: -5.5, 4: -4.2, 5: -4.9, 6: -3.9, 7: -4.6, 8: 20.0}
+# Input held by each conversion, and its 40 ns error and residue error in mV; conversions 2 to 12
+# are read, the first and the last are not
+INPUTS = {1: 0.9, 2: 0.31, 3: 1.49, 4: 0.95, 5: 0.74, 6: 0.3, 7: 1.5, 8: 0.9, 9: 0.6, 10: 0.6158,
+          11: 0.64, 12: 0.66, 13: 1.2}
+ERRORS = {1: 5.0, 2: 0.7, 3: -0.35, 4: 0.62, 5: -0.28, 6: 0.41, 7: -0.52, 8: 0.05, 9: -0.6,
+          10: 0.33, 11: -0.18, 12: 0.25, 13: -5.0}
+RESIDUES = {1: 20.0, 2: -3.7, 3: -5.5, 4: -4.2, 5: -4.9, 6: -3.9, 7: -4.6, 8: -4.0, 9: -5.1,
+            10: -4.4, 11: -3.8, 12: -4.5, 13: 20.0}
+READ = range(2, 13)
 
 
 class Record:
@@ -60,7 +65,7 @@ class Record:
 
 
 def settling_record(path, errors=ERRORS, residues=RESIDUES, supply=1.8, decision=None,
-                    both_high=None, stop=8 * PERIOD + 150 * NS, drop=None, kick=0.0):
+                    both_high=None, stop=13 * PERIOD + 150 * NS, drop=None, kick=0.0):
     """Conversion k: stage 1 samples at k T + 1 ns (phi1e falling), amplifies from
     k T + 4.5 ns (phi2 rising) and is sampled by stage 2 at k T + 101 ns (phi2e falling).
     phi2 and phi2e start high, so the k-th phi2e falling edge lies before conversion k."""
@@ -77,7 +82,7 @@ def settling_record(path, errors=ERRORS, residues=RESIDUES, supply=1.8, decision
     high = decision or supply
 
     # Clock phases
-    for cycle in range(9):
+    for cycle in range(14):
         start = cycle * PERIOD
         record.step("phi2e", start + 101 * NS, 0.0)
         record.step("phi2", start + 102 * NS, 0.0)
@@ -155,21 +160,27 @@ class SettlingFiguresTest(ScriptCase):
                       "residue error -3.9 mV", self.output)
         self.assertIn("conversion 7: input 1.5 V, residue 1.4958 V, 40 ns error 0.52 mV, "
                       "residue error -4.6 mV", self.output)
+        self.assertIn("conversion 9: input 0.6 V, residue 0.8945 V, 40 ns error 0.6 mV, "
+                      "residue error -5.1 mV", self.output)
+        self.assertIn("conversion 12: input 0.66 V, residue 1.0151 V, 40 ns error 0.25 mV, "
+                      "residue error -4.5 mV", self.output)
         self.assertNotIn("conversion 1:", self.output)
-        self.assertNotIn("conversion 8:", self.output)
+        self.assertNotIn("conversion 13:", self.output)
 
     def test_worst_error_in_both_orders(self):
-        for order in ([0.3, -0.9, 0.5, 0.2, 0.1, 0.4], [0.4, 0.1, 0.2, 0.5, -0.9, 0.3],
-                      [0.9, -0.3, 0.5, 0.2, 0.1, 0.4], [0.4, 0.1, 0.2, 0.5, -0.3, 0.9]):
+        first = [0.3, -0.9, 0.5, 0.2, 0.1, 0.4, 0.05, 0.6, -0.3, 0.2, 0.1]
+        last = [0.3, 0.5, 0.2, 0.1, 0.4, 0.05, 0.6, -0.3, 0.2, 0.1, 0.9]
+        for order in (first, first[::-1], last, last[::-1]):
             with self.subTest(order=order):
-                errors = {**ERRORS, **dict(zip((2, 3, 4, 5, 6, 7), order))}
+                errors = {**ERRORS, **dict(zip(READ, order))}
                 self.assertAlmostEqual(self.figures_of(errors=errors)[0], 0.9, places=4)
 
     def test_spread_in_both_orders(self):
-        for order in ([-3.0, -5.0, -4.0, -4.5, -3.5, -4.2], [-4.2, -3.5, -4.5, -4.0, -5.0, -3.0],
-                      [1.5, -0.5, 0.0, 0.5, 0.2, 1.0], [1.0, 0.2, 0.5, 0.0, -0.5, 1.5]):
+        below = [-3.0, -5.0, -4.0, -4.5, -3.5, -4.2, -3.9, -4.1, -4.6, -3.3, -4.8]
+        above = [1.5, -0.5, 0.0, 0.5, 0.2, 1.0, 0.3, 0.1, 0.8, -0.2, 0.6]
+        for order in (below, below[::-1], above, above[::-1]):
             with self.subTest(order=order):
-                residues = {**RESIDUES, **dict(zip((2, 3, 4, 5, 6, 7), order))}
+                residues = {**RESIDUES, **dict(zip(READ, order))}
                 self.assertAlmostEqual(self.figures_of(residues=residues)[1], 2.0, places=4)
 
     def test_threshold_follows_supply(self):
@@ -183,11 +194,11 @@ class SettlingFiguresTest(ScriptCase):
         self.assert_fails(self.run_script(), "both high")
 
     def test_record_ends_before_last_sample(self):
-        settling_record(self.path, stop=7 * PERIOD + 50 * NS)
+        settling_record(self.path, stop=12 * PERIOD + 50 * NS)
         self.assert_fails(self.run_script(), "no falling edge of v(phi2e)")
 
     def test_too_few_conversions(self):
-        settling_record(self.path, stop=6 * PERIOD + 150 * NS)
+        settling_record(self.path, stop=11 * PERIOD + 150 * NS)
         self.assert_fails(self.run_script(), "rising edges of v(phi2)")
 
     def test_supply_at_zero(self):
