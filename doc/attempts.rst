@@ -308,3 +308,51 @@ stage-1 MDAC with ideal phase sources. About 150 variants of inverter lengths an
 bias pair lengths, low-threshold devices and output widths were run there at the four
 corners. That harness is not part of the project; its lessons are in the design-failure
 notes.
+
+Mid-range ringing of the drawn stage 1 (row settling at ss_cold)
+-----------------------------------------------------------------
+
+With the settling bench's mid-range inputs added, the drawn stage 1 missed the row at ss_cold
+(1.61 mV). Each change below was made to the device lines of stage 1's extracted netlist (the
+wiring of the drawing as it was), and the settling bench with its eleven conversions was run on
+it, with stage 2 and the neighbours as in the bench. Figures are the worst error 40 ns into
+amplification in mV. ff_hot_high is ff, 85 C, 1.9 V; fs_hot_low and sf_cold_low are crossings
+of signoff/crossed.toml. These were scratch runs of that deck, outside signoff.
+
+=== ================================================ ======= ===== ====== ======= =========== ========== ===========
+No. Change to stage 1's ring amplifier               ss_cold tt    ss_hot ff_cold ff_hot_high fs_hot_low sf_cold_low
+=== ================================================ ======= ===== ====== ======= =========== ========== ===========
+0   as drawn                                         1.61    0.09  0.17   0.08    1.43        4.56       2.37
+1   second stage 1.5 times as wide                   0.22    0.08  1.41   2.56    6.58
+2   1, with the bias pair 1.5 times as wide          2.58    0.09  0.14   0.08    1.00
+3   1, with the bias pair 1.25 times as wide         1.35    0.09  0.13   0.06    5.58
+4   1, with the bias pair 1.1 times as wide          0.39    0.08  0.14   0.84    6.52
+5   second stage twice as wide                       0.32    3.43  4.08   9.16    9.51
+6   second stage 1.25 times as wide                  0.61    0.09  0.17   0.05    6.00
+7   10 fF added between g and v1                     0.76    0.09  0.20   0.07    6.18
+8   2, with 10 fF between g and v1                   0.30    0.09  0.14   0.07    5.13
+9   bias NMOS 1.2 um long                            1.50    0.09  0.19   0.07    6.11
+10  bias PMOS of standard threshold                  158     13.5  13.2   16.3    18.1
+11  bias PMOS of high threshold                      32.5    17.8  28.7   18.4    18.6
+12  bias PMOS 0.42 um long                           1.16    0.09  0.17   0.08    1.59
+13  bias PMOS 0.5 um long                            0.98    0.09  0.13   2.22    2.43
+14  13, with the bias NMOS 0.8 um long               1.00    0.09  0.12   1.63    0.83        1.42       10.8
+15  1, with the bias NMOS 0.5 um long                0.41    0.09  0.14   0.29    0.44        2.77       8.19
+16  1, with the bias NMOS 0.6 um long                0.54    0.09  0.14   0.56    1.36        4.82       8.21
+17  1, with the bias NMOS 1.1 / 1                    0.38    0.09  0.15   0.36    0.75        1.09       8.23
+18  1, with the bias NMOS 1.26 / 1 (kept)            0.49    0.09  0.14   0.19    0.26        0.10       8.22
+=== ================================================ ======= ===== ====== ======= =========== ========== ===========
+
+What the runs show. Damping at ss_cold comes with a smaller rest current in the output stage,
+and a creep near the ends of the range at ss_hot, ff_cold and ff, 85 C comes with a smaller
+one there: every change that only widened the gap between vcp and vcn (1, 5, 6, 9, and the
+bias PMOS changes 10 to 13) moved the failure from one end of the temperature range to the
+other. A faster second stage with the same gap (2, 3) rang more. Miller capacitance between g
+and v1 (7, 8) damps the ringing but lowers the loop gain, and the residue then crept at ff,
+85 C. The shorter bias NMOS of 15 drew a short between the enable lines in the channel of the
+layout, which sets each device's column by its length; 18 gives the bias NMOS the same
+conductance by width, so the columns stay where they were. Drawn and extracted, 18 reads
+0.46 mV at ss_cold, 0.09 mV at tt, 0.13 mV at ss_hot and 0.19 mV at ff_cold in the stage-1 row
+(signoff sim of signoff/stage1.toml), and 0.26 mV at ff, 85 C, 1.9 V and 0.10 mV at fs, 85 C,
+1.7 V in the settling bench of signoff/crossed.toml. At sf, 0 C, 1.7 V the pull-up to 1.5 V
+is slower than before (8.2 mV against 2.4 mV); that crossing's row was already missed.

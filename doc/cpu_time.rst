@@ -6,6 +6,13 @@ configurations side by side on the 8-core machine: ``signoff/thrush_ring.toml`` 
 jobs, ``signoff/crossed.toml`` on two and ``signoff/stage1.toml`` on one, so the machine is
 oversubscribed while the crossed corners run.
 
+The ``make test`` of 2026-12-21 on commit 6995d8f, on an otherwise idle machine, took 35.4
+minutes of wall time and 228 CPU-minutes (user 225.7, system 2.1, from ``/usr/bin/time``),
+still far over the 150 CPU-minutes that CI must come under. Its settling deck converts eleven
+inputs in 13 clock periods where it converted six in 8, and took 1.8 to 2.3 minutes a run
+(converter at four corners and five mismatch samples, and the stage-1 row at four corners);
+its staircase took 8.1 minutes at tt and its stage deck 6.8 minutes there.
+
 The ``make test`` of 2026-12-21 on commit 11a0333 took 61.3 minutes of wall time and 355
 CPU-minutes (user 352.8, system 2.3, from ``/usr/bin/time``). For its last 16 minutes, while
 the converter's planted faults ran, a clean-clone ``.ci/run`` shared the machine with it. That

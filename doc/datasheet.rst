@@ -12,8 +12,9 @@ of the whole converter, characterised from the circuit at each corner, is delive
 simulations.
 
 Unless a line says otherwise, every figure here comes from the whole run ``signoff run
-signoff/thrush_ring.toml`` that ``make test`` made on 2026-12-21 on commit 11a0333, which
-ended SIGNOFF OPEN. In that run every bench that holds stage 1 simulates its extracted
+signoff/thrush_ring.toml`` that ``make test`` made on 2026-12-21 on commit 6995d8f, which
+ended with one item that is not a figure: the pending row of stability_mismatch, which that
+run met, was still listed and is removed since. In that run every bench that holds stage 1 simulates its extracted
 layout (wiring capacitance from Magic), with stages 2 to 6 and the other blocks from their
 schematics. The model and agreement benches characterise that same circuit, and the block
 benches run on the schematics alone.
@@ -147,13 +148,13 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - at most 1 LSB
      - 0
      - 0
-     - 1
+     - 0
      - x
    * - staircase_10msps
      - at most 1 LSB
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
      - x
    * - staircase_mismatch
      - at most 1 LSB
@@ -163,27 +164,27 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - x
    * - power
      - at most 2.2 mW
-     - 1.08
-     - 1.08
-     - 1.08
+     - 1.09
+     - 1.09
+     - 1.09
      - x
    * - settling
      - at most 1.2 mV
-     - 0.0782
-     - 0.0921
-     - 0.453
+     - 0.0925
+     - 0.0925
+     - 0.46
      - x
    * - settling_mismatch
      - at most 1.2 mV
-     - 0.0345
+     - 0.0513
      -
-     - 0.606
+     - 0.582
      - x
    * - noise
      - at most 350 uV
-     - 257
-     - 265
-     - 283
+     - 259
+     - 269
+     - 286
      - x
    * - comparator_offset
      - at most 20 mV
@@ -193,15 +194,15 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - s
    * - stability
      - at most 1 mV
-     - 0.0775
-     - 0.144
-     - 0.324
+     - 0.0777
+     - 0.146
+     - 0.323
      - x
-   * - **stability_mismatch**
+   * - stability_mismatch
      - at most 1 mV
-     - 0.216
+     - 0.214
      -
-     - 1.39
+     - 0.886
      - x
    * - startup
      - at most 8 cycles
@@ -211,14 +212,14 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - x
    * - model_sndr
      - at least 46 dB
-     - 46.5
-     - 46.5
-     - 49.1
+     - 48.9
+     - 48.9
+     - 49.2
      - m
    * - model_agreement
      - at most 1 LSB
-     - 1
-     - 1
+     - 0
+     - 0
      - 1
      - x+m
    * - logic_bench
@@ -253,39 +254,39 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - f
    * - residue_spread
      - at most 4 mV
-     - 0.627
-     - 1.91
-     - 3.4
+     - 0.552
+     - 1.75
+     - 2.87
      - x
    * - **stage_gain_error**
      - at most 0.2 %
-     - 0.0641
-     - 0.181
-     - 0.281
+     - 0.0733
+     - 0.205
+     - 0.313
      - x
    * - **stage_offset**
      - at most 0.5 mV
-     - 2.18
-     - 3.13
-     - 3.93
+     - 1.45
+     - 2.14
+     - 3.8
      - x
    * - **stage_deadzone**
      - at most 1 mV
-     - 0.228
-     - 0.228
-     - 0.361; no value at ss_hot
+     - 0.239
+     - 0.239
+     - 0.452; no value at ss_hot
      - x
    * - **stage_recovery**
      - at most 0.5 mV
-     - 0.133
-     - 0.133
-     - 0.685
+     - 0.136
+     - 0.136
+     - 0.67
      - x
    * - noise_amplifier_share
      - at least 10 uV
-     - 151
-     - 182
-     - 219
+     - 153
+     - 187
+     - 224
      - x
    * - clock_gap
      - 1.5 to 4 ns
@@ -364,13 +365,13 @@ Each row at each corner, in the same run:
    * - staircase
      - at most 1 LSB
      - 0 x
-     - 1 x
+     - 0 x
      - 0 x
      - 0 x
      -
    * - staircase_10msps
      - at most 1 LSB
-     - 1 x (fclk=1e+07)
+     - 0 x (fclk=1e+07)
      -
      -
      -
@@ -384,17 +385,17 @@ Each row at each corner, in the same run:
      - 0 x to 1 x, 3 at ss_hot
    * - power
      - at most 2.2 mW
-     - 1.08 x
+     - 1.09 x
      -
      -
      -
      -
    * - settling
      - at most 1.2 mV
-     - 0.0921 x
-     - 0.168 x
-     - 0.453 x
-     - 0.0782 x
+     - 0.0925 x
+     - 0.134 x
+     - 0.46 x
+     - 0.186 x
      -
    * - settling_mismatch
      - at most 1.2 mV
@@ -402,13 +403,13 @@ Each row at each corner, in the same run:
      -
      -
      -
-     - 0.0345 x to 0.606 x, 5 at ss_hot
+     - 0.0513 x to 0.582 x, 5 at ss_hot
    * - noise
      - at most 350 uV
-     - 265 x (temp=85)
-     - 283 x (temp=85)
+     - 269 x (temp=85)
+     - 286 x (temp=85)
      -
-     - 257 x (temp=85)
+     - 259 x (temp=85)
      -
    * - comparator_offset
      - at most 20 mV
@@ -419,18 +420,18 @@ Each row at each corner, in the same run:
      -
    * - stability
      - at most 1 mV
-     - 0.144 x
-     - 0.271 x
-     - 0.324 x
-     - 0.0775 x
+     - 0.146 x
+     - 0.269 x
+     - 0.323 x
+     - 0.0777 x
      -
-   * - **stability_mismatch**
+   * - stability_mismatch
      - at most 1 mV
      -
      -
      -
      -
-     - 0.216 x to 1.39 x, 5 at ss_cold
+     - 0.214 x to 0.886 x, 5 at ss_cold
    * - startup
      - at most 8 cycles
      - 5 x
@@ -440,15 +441,15 @@ Each row at each corner, in the same run:
      -
    * - model_sndr
      - at least 46 dB
-     - 46.5 m
+     - 48.9 m
      - 49.1 m
-     - 49 m
-     - 48.3 m
+     - 49.2 m
+     - 49.1 m
      -
    * - model_agreement
      - at most 1 LSB
-     - 1 x+m
-     - 1 x+m
+     - 0 x+m
+     - 0 x+m
      - 1 x+m
      - 1 x+m
      -
@@ -489,45 +490,45 @@ Each row at each corner, in the same run:
      -
    * - residue_spread
      - at most 4 mV
-     - 1.91 x
-     - 0.627 x
-     - 0.789 x
-     - 3.4 x
+     - 1.75 x
+     - 0.552 x
+     - 0.794 x
+     - 2.87 x
      -
    * - **stage_gain_error**
      - at most 0.2 %
-     - 0.181 x
-     - 0.155 x
-     - 0.0641 x
-     - 0.281 x
+     - 0.205 x
+     - 0.0924 x
+     - 0.0733 x
+     - 0.313 x
      -
    * - **stage_offset**
      - at most 0.5 mV
-     - 3.13 x
-     - 2.18 x
-     - 3.38 x
-     - 3.93 x
+     - 2.14 x
+     - 1.45 x
+     - 3.35 x
+     - 3.8 x
      -
    * - **stage_deadzone**
      - at most 1 mV
-     - 0.228 x
+     - 0.239 x
      - no value
-     - 0.361 x
-     - 0.346 x
+     - 0.406 x
+     - 0.452 x
      -
    * - **stage_recovery**
      - at most 0.5 mV
-     - 0.133 x
-     - 0.685 x
-     - 0.676 x
-     - 0.408 x
+     - 0.136 x
+     - 0.191 x
+     - 0.67 x
+     - 0.417 x
      -
    * - noise_amplifier_share
      - at least 10 uV
-     - 182 x (temp=85)
-     - 219 x (temp=85)
+     - 187 x (temp=85)
+     - 224 x (temp=85)
      -
-     - 151 x (temp=85)
+     - 153 x (temp=85)
      -
    * - clock_gap
      - 1.5 to 4 ns
@@ -593,16 +594,15 @@ Each row at each corner, in the same run:
      - 4.08 s
      -
 
-At tt, ss_cold and ff_cold every staircase level reads its ideal code, and at ss_hot 13 of
-the 20 levels read one code below. The converter's offset comes from the rest point of the
-ring amplifiers and from the charge that the summing-node switches inject when they open (row
-stage_offset). The staircase row allows 1 LSB and is met at every corner and in each of the
-three mismatch samples.
+At the four corners and at 10 MS/s every staircase level, each at the centre of its code,
+reads its ideal code; one of the three mismatch samples at ss_hot reads one code off. The
+converter's offset comes from the rest point of the ring amplifiers and from the charge that
+the summing-node switches inject when they open (row stage_offset). The staircase row allows
+1 LSB and is met at every corner and in each of the three mismatch samples.
 
-The model follows the transistors within one code. On the 20 staircase levels its codes
-differ by one code at 11 levels at tt, 8 at ss_hot, 8 at ss_cold and 8 at ff_cold (row
-model_agreement). At tt and ss_hot the model reads one code lower, at ff_cold one code higher,
-and at ss_cold four levels each way.
+The model follows the transistors within one code. On the 20 staircase levels its codes are
+the transistors' at tt and ss_hot, and differ by one code at 18 levels at ss_cold (the model
+one lower each time) and at 7 at ff_cold (five lower, two higher) (row model_agreement).
 
 Power
 -----
@@ -614,7 +614,7 @@ its power is not in these figures. It is given under Correction logic below.
 =============== ============ ============ ============ ============ ============
 Netlist         tt (mW)      ss_hot (mW)  ss_cold (mW) ff_cold (mW) tt, 10 MS/s
 =============== ============ ============ ============ ============ ============
-Extracted       1.08         0.69         0.37         2.02         1.12
+Extracted       1.09         0.70         0.37         2.04         1.13
 =============== ============ ============ ============ ============ ============
 
 Noise
@@ -629,9 +629,9 @@ At 85 C, in uV rms at the input:
 ========== ============ ============ ============ ============
 Corner     Amplifier    Sampling     Auto-zero    Total
 ========== ============ ============ ============ ============
-tt         182          111          157          265
-ss_hot     219          103          146          283
-ff_cold    151          120          170          257
+tt         187          111          157          269
+ss_hot     224          103          146          286
+ff_cold    153          120          170          259
 ========== ============ ============ ============ ============
 
 Linearity and spectra
@@ -648,22 +648,21 @@ mismatch):
 Corner     SNDR (dB)  SFDR (dB)  ENOB     Noise (uV) No dead    Agreement
                                                      zone read  (LSB)
 ========== ========== ========== ======== ========== ========== ==========
-tt         46.53      57.9       7.44     262        0          1
-ss_hot     49.13      65.1       7.87     277        2          1
-ss_cold    49.05      66.8       7.85     275        0          1
-ff_cold    48.35      60.6       7.74     253        0          1
+tt         48.94      65.6       7.84     260        0          0
+ss_hot     49.08      65.2       7.86     274        1          0
+ss_cold    49.18      64.4       7.88     258        0          1
+ff_cold    49.07      66.6       7.86     250        0          1
 ========== ========== ========== ======== ========== ========== ==========
 
 "No dead zone read" counts the stages whose dead-zone test saw no answer in the model's
-characterisation, which the model then takes without a dead zone. At ss_hot these are
-stages 3 and 6 of the model's mismatch sample. In the nominal stage deck only stage 6 gave
-none there (the stage_deadzone row).
+characterisation, which the model then takes without a dead zone. At ss_hot this is stage 6
+of the model's mismatch sample, as in the nominal stage deck (the stage_deadzone row).
 
 DNL and INL come from a 65536-sample sine histogram of the model at each corner, with the
 code edges taken from the cumulative histogram and the INL against the straight line through
 the first and last inner code. They were made by ``make linearity`` on 2026-12-20 on commit
-7816978, with the 0.42 um summing-node switches in stages 2 to 6, and have not been made
-again since those switches were widened:
+7816978, with the 0.42 um summing-node switches in stages 2 to 6 and the narrower second stage
+in stage 1, and have not been made again since either change:
 
 ========== ============ ============ ============ ============
 Corner     DNL min      DNL max      INL min      INL max
@@ -682,7 +681,7 @@ record "Model linearity" holds both sweeps at every corner.
 -------
 
 At 10 MHz the staircase runs at the typical corner only, as a stretch row
-(staircase_10msps). Its worst code error is 1 LSB and the converter draws 1.12 mW there. The
+(staircase_10msps). Its worst code error is 0 LSB and the converter draws 1.13 mW there. The
 correction logic is timed at 10 MHz in the flow. The model has no limit of its own on the
 clock rate, because it does not model settling.
 
@@ -753,40 +752,40 @@ conversions. Its figures at each corner, with stage 1 extracted:
 Stage            tt         ss_hot     ss_cold    ff_cold
 ================ ========== ========== ========== ==========
 Gain error (%)
-1                -0.082     -0.056     -0.020     -0.273
+1                -0.066     -0.048     -0.013     -0.230
 2                -0.176     -0.060     -0.056     -0.197
-3                -0.087     -0.093     -0.063     -0.279
-4                -0.181     -0.060     -0.051     -0.281
-5                -0.084     -0.068     -0.064     -0.274
-6                +0.100     +0.155     -0.050     -0.251
+3                -0.088     -0.092     -0.063     -0.269
+4                -0.180     -0.060     -0.051     -0.286
+5                -0.085     -0.076     -0.063     -0.313
+6                -0.205     -0.062     -0.073     -0.244
 Offset (mV)
-1                -6.27      -4.35      -3.39      -7.73
+1                -4.27      -2.90      -1.84      -5.41
 2                +1.01      -1.83      +2.01      +2.79
-3                +2.37      +0.02      +6.53      +7.86
-4                +2.97      -1.12      +6.07      +7.61
-5                +2.39      -0.00      +6.53      +7.86
-6                +2.77      -0.87      +6.75      +7.61
+3                +2.37      +0.02      +6.53      +7.49
+4                +2.98      -1.11      +6.07      +7.48
+5                +2.39      -0.03      +6.54      +7.47
+6                +3.62      -0.32      +6.69      +7.61
 Rest point (mV)
-1                -2.06      -1.07      -1.55      -3.42
+1                -1.44      -0.64      -1.07      -2.65
 2                +1.40      -1.15      -1.06      -0.84
-3                -1.00      +0.56      -0.55      -0.63
-4                +2.10      -0.95      -0.89      -0.55
-5                -1.00      +0.57      -0.56      -0.61
-6                +2.15      none       -0.82      -0.55
+3                -1.01      +0.55      -0.56      -0.64
+4                +2.10      -0.96      -0.89      -0.56
+5                -1.01      +0.56      -0.57      -0.64
+6                +2.13      none       -0.83      -0.61
 Dead zone (mV)
-1                0.23       0.32       0.36       0.35
+1                0.24       0.30       0.41       0.45
 2                0.16       0.19       0.23       0.24
 3                0.21       0.28       0.22       0.26
 4                0.21       0.30       0.22       0.26
 5                0.21       0.29       0.22       0.26
-6                0.23       none       0.34       0.24
+6                0.23       none       0.34       0.25
 Rest current (uA)
-1                0.275      0.207      0.312      0.199
-2                0.124      0.084      0.142      0.115
+1                0.207      0.202      0.223      0.123
+2                0.124      0.083      0.141      0.115
 3                0.067      0.034      0.060      0.092
-4                0.067      0.033      0.060      0.093
-5                0.067      0.033      0.060      0.093
-6                0.055      0.017      0.040      0.090
+4                0.067      0.033      0.060      0.092
+5                0.067      0.033      0.060      0.092
+6                0.055      0.017      0.039      0.090
 ================ ========== ========== ========== ==========
 
 The offset is the stage's residue error at VCM, at its output. The rest point is the
@@ -796,13 +795,17 @@ charge ramp into it draws no answer from the loop. "none" means that the dead-zo
 no answer, because the loop still creeps when the test starts (see the note "Ring
 amplifier"). The fits of stages 5 and 6 hold fewer conversions, because the lowest levels
 leave the range by stage 5, and the residue error of a stage-3 build depends on its decision
-by 1 mV to 2 mV, so their gain errors lean on one end (stage 6 reads positive).
+by 1 mV to 3 mV, so their gain errors lean on the decisions that their inputs happen to give.
+Stage 6 at tt is the case: its fit over all its conversions reads -0.205 %, while within the
+conversions of one decision its errors slope by -0.13 % to -0.17 %; in the run before stage
+1's second stage was widened, when its inputs fell elsewhere, the same stage read +0.100 %.
 
 Extracted and schematic
 -----------------------
 
-This comparison was made before the summing-node switches of stages 2 to 6 were widened, and
-has not been made again. The schematic figures come from ``signoff sim signoff/thrush_ring.toml
+This comparison was made before the summing-node switches of stages 2 to 6 and stage 1's
+second stage were widened, and before the settling bench held mid-range residues, and has not
+been made again. The schematic figures come from ``signoff sim signoff/thrush_ring.toml
 staircase settling stage stability noise startup --schematic --samples 0`` of 2026-12-20 on
 commit 17f81ad,
 which simulates the schematic of stage 1 in place of its layout. The extracted figures beside
@@ -843,9 +846,9 @@ extracted stage 1.
 
 .. image:: plots/settling.png
 
-The extracted stage-1 residue against its final value at ss_hot, the slowest corner, for the
-six inputs of the settling bench. The band is the 1.2 mV limit and the dotted line is 40 ns
-into amplification.
+The extracted stage-1 residue against its final value at ss_cold, for the eleven inputs of the
+settling bench, five of whose residues end mid-range, where the loop is least damped. The band
+is the 1.2 mV limit and the dotted line is 40 ns into amplification.
 
 Both plots are made by ``scripts/plots.py`` from the run folder of the run above
 (``make plots``).

@@ -175,8 +175,8 @@ them schematic.
      - Under mismatch at ss_cold the stage-6 loop rings (5.9 mV and 13.7 mV).
      - Serious
      - Stage 6 is loaded with two MIM units like stages 3 to 5, which cured stage 6 in
-       the samples run. One sample still leaves stage 2 without a dead zone.
-     - Row stability_mismatch (pending)
+       the samples run.
+     - Row stability_mismatch
    * - C5
      - Off the locked corners the staircase reads 2 LSB (ff and sf at 85 C and 1.7 V), and
        the dead zone closes at fs, 0 C and 1.9 V.
@@ -274,8 +274,8 @@ are listed here. Figures in the fix column name their run.
      - Serious
      - ``benches/stage1_settling.sp`` now holds clock_gen, the ladder and a schematic
        stage 2 around the extracted stage 1 (the converter's settling deck), and
-       ``signoff/stage1.toml`` runs it at the four locked corners: 0.08 mV to 0.45 mV in
-       the ``make test`` of 2026-12-21.
+       ``signoff/stage1.toml`` runs it at the four locked corners: 0.09 mV to 0.46 mV in
+       the ``make test`` of 2026-12-21 on commit 6995d8f.
      - Row settling of ``signoff/stage1.toml``
    * - E5
      - The converter missed its staircase at ff and fs, 85 C, 1.7 V (2 LSB and 3 LSB).
@@ -287,9 +287,10 @@ are listed here. Figures in the fix column name their run.
      - One fixed bias pair cannot hold the dead zone over process, temperature and mismatch.
      - Serious
      - In part. The settling misses came from the next stage's summing switch, which is now
-       four times wider in stages 2 to 6: settling reads 0.08 mV to 0.45 mV at the four
-       corners and 0.03 mV to 0.61 mV over the five seeds in the ``make test`` of
-       2026-12-21. stability_mismatch still misses in one seed (1.39 mV). Three changes of
+       four times wider in stages 2 to 6: settling reads 0.09 mV to 0.46 mV at the four
+       corners and 0.05 mV to 0.58 mV over the five seeds in the ``make test`` of
+       2026-12-21 on commit 6995d8f. stability_mismatch reads 0.21 mV to 0.89 mV there,
+       met since stage 1's amplifier changed (G1); it read 1.39 mV before. Three changes of
        the bias were built (attempts record, candidates A to C). Candidate A, a replica chain
        whose current follows the output stage's headroom, met stability_mismatch (0.46 mV to
        0.65 mV) with stage 1 redrawn, but moved the converter's offset so that the locked
@@ -341,3 +342,21 @@ Review of the ring amplifier bias plan
      - Struck. Candidate A instead draws its output devices at 0.25 um and at least 1 um
        wide, which gave exp(3 sigma) of the rest current of 1.4 to 2.0 in the DC harness.
      - Attempts record
+
+Faults found in the finished design
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Drawn stage 1 rang at ss_cold for mid-range residues: 1.61 mV at 40 ns.
+     - Serious
+     - Stage 1's second stage 1.5 times, its bias NMOS twice as wide; redrawn.
+     - Mid-range inputs of the settling bench; settling rows

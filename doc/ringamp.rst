@@ -89,14 +89,19 @@ M1N, M1P                         wi, 2 wi /   minimum length keeps v1 fast. At 0
                                               relaxation-oscillated
 az switch (LVT pair)             0.42 / 0.15, the trip point sits mid-rail, where a 1.8 V
                                  0.42 / 0.35  pair hardly conducts at ss_cold
-M2P, M2N                         1.5, 0.75 /  same ratio as the input inverter, so the two
+M2P, M2N                         w2, w2/2 /   same ratio as the input inverter, so the two
                                  0.15         trip points track. The current returns vcp
-                                              and vcn quickly after a slew
+                                              and vcn quickly after a slew. w2 is 1.5 in
+                                              stages 2 to 6 and 2.25 in stage 1, whose
+                                              drawn wiring slows vcp and vcn
 MBP (LVT, own well at vcp)       0.63 / 0.35  vcp can fall far enough to drive M3P hard near
                                               the top of the range at 1.7 V
-MBN                              0.63 / 1     with the high-threshold M3P, a shorter MBN
+MBN                              wbn / 1      with the high-threshold M3P, a shorter MBN
                                               keeps the dead zone and lets vcn drive M3N
-                                              near 0.3 V at ss_hot
+                                              near 0.3 V at ss_hot. wbn is 0.63 in stages
+                                              2 to 6 and 1.26 in stage 1, where it keeps
+                                              the wider second stage's gap from growing
+                                              at ff, 85 C
 M3P (high threshold)             wo / 0.15    stays off at rest by a wider margin, and its
                                               lower leakage halves the gain error at ff
 M3N                              wo/2 / 0.15  stage 1 slews 0.6 V in under 20 ns
@@ -121,36 +126,40 @@ Known limits of this cut
 ------------------------
 
 The figures below come from the whole run ``signoff run signoff/thrush_ring.toml`` that
-``make test`` made on 2026-12-21 on commit 11a0333, with stage 1 extracted, and from the
+``make test`` made on 2026-12-21 on commit 6995d8f, with stage 1 extracted, and from the
 crossed rows of the same run. Each miss stands in ``signoff/pending``.
 
 The auto-zero stores the input inverter's trip point, not the whole amplifier's, so stage 1
-comes to rest 1.1 mV to 3.4 mV below the level at which it was auto-zeroed. The summing-node
+comes to rest 0.6 mV to 2.7 mV below the level at which it was auto-zeroed. The summing-node
 switches of stages 2 to 6 are four times wider than the minimum, so that the stage ahead
 settles into them quickly, and the charge they inject when they open puts the residues of
-stages 3 to 6 up to 7.9 mV high at ss_cold and ff_cold. Referred to the summing node, the
-stage offsets are 2.2 mV to 3.9 mV against the 0.5 mV of the error budget. Over the pipeline
-they add up to less than half an LSB at tt, ss_cold and ff_cold, where every staircase level
-reads its ideal code, and 13 of 20 levels read one code below at ss_hot.
+stages 3 to 6 up to 7.6 mV high at ss_cold and ff_cold. Referred to the summing node, the
+stage offsets are 1.4 mV to 3.8 mV against the 0.5 mV of the error budget. Over the pipeline
+they add up to less than half an LSB at the four corners, where every staircase level, each
+at the centre of its code, reads its ideal code.
 
-The gain near balance is finite, so the stage gain error is 0.28 % at ff_cold (0.20 % to
-0.28 % in every stage), against 0.2 %, and 0.06 % to 0.18 % at the other corners.
+The gain near balance is finite, so the stage gain error is 0.23 % to 0.31 % in every stage
+but stage 2 at ff_cold, against 0.2 %, and 0.01 % to 0.21 % at the other corners. The 0.205 %
+of stage 6 at tt comes from a fit over conversions whose decision moves the residue error by
+1 mV to 3 mV; within one decision its slope is 0.13 % to 0.17 %.
 
-Settling is 0.08 mV to 0.45 mV 40 ns into amplification at the four corners, and at most
-0.61 mV over the five mismatch samples at ss_hot. At ss_hot the stage-6 loop, whose output
-stage rests at 17 nA, still creeps when the dead-zone test starts, so the stage deck gives no
-dead zone for it there. At ss_hot and ss_cold the residue still moves at the sampling
-instant, so the conversion after an input beyond the range differs by 0.69 mV and 0.68 mV
-from one after an input inside it.
+Stage 1's rest current is 0.12 uA to 0.22 uA over the four corners, and the output stages of
+stages 2 to 6 rest at 17 nA to 0.14 uA. Settling is 0.09 mV to 0.46 mV 40 ns into
+amplification at the four corners, for residues near both ends of the range and mid-range, and
+at most 0.58 mV over the five mismatch samples at ss_hot. At ss_hot the stage-6 loop, whose
+output stage rests at 17 nA, still creeps when the dead-zone test starts, so the stage deck
+gives no dead zone for it there. At ss_cold the residue still moves at the sampling instant,
+so the conversion after an input beyond the range differs by 0.67 mV from one after an input
+inside it.
 
-Where the loop answers, the dead zone is 0.16 mV to 0.36 mV at the summing node. Under
-mismatch at ss_cold one sample of five leaves stage 2 without a dead zone, and it oscillates
-with 1.39 mV.
+Where the loop answers, the dead zone is 0.16 mV to 0.45 mV at the summing node. Under
+mismatch at ss_cold the ringing of the five samples is 0.21 mV to 0.89 mV.
 
 Off the locked corners the rest point and the dead zone follow the balance of NMOS and PMOS.
 At fs, 85 C and 1.7 V the second stage's slow PMOS raises vcn late: in the crossed run of the
-same ``make test`` settling is 4.6 mV, the stage gain error 1.43 %, the ringing of stage 6
-1.45 mV (a tail, not an oscillation) and the staircase 3 LSB. At ff, 85 C, 1.7 V the staircase
-reads 2 LSB with a gain error of 0.97 %, and at sf, 0 C, 1.7 V settling is 2.4 mV. Every
+same ``make test`` the stage gain error is 1.54 %, the ringing of stage 6 1.45 mV (a tail, not
+an oscillation) and the staircase 3 LSB, while stage-1 settling is 0.10 mV. At ff, 85 C, 1.7 V
+the staircase reads 2 LSB with a gain error of 0.71 %. At sf, 0 C, 1.7 V, where stage 1's
+output stage rests with the least current, its pull-up to 1.5 V reads 8.2 mV at 40 ns. Every
 attempt that moved these figures, and the three changes of the bias that were built against
 them, are in the attempts record.

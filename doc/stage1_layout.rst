@@ -258,9 +258,9 @@ typical corner with:
 ``signoff/stage1.toml`` also runs the extracted stage 1 with its neighbours as schematics
 (``benches/stage1_settling.sp``): phases from clock_gen, thresholds from the ladder, and
 stage 2 as its load, at the four locked corners. In the whole run of that configuration made
-by ``make test`` on 2026-12-21 on commit 11a0333 its residue error 40 ns into amplification
-was 0.09 mV at tt, 0.17 mV at ss_hot, 0.45 mV at ss_cold and 0.08 mV at ff_cold, against
-1.2 mV. The extracted figures of the whole converter stand in the datasheet.
+by ``make test`` on 2026-12-21 on commit 6995d8f its residue error 40 ns into amplification
+was 0.09 mV at tt, 0.13 mV at ss_hot, 0.46 mV at ss_cold and 0.19 mV at ff_cold, against
+1.2 mV, over inputs whose residues end near both ends of the range and mid-range. The extracted figures of the whole converter stand in the datasheet.
 
 ======================================  =========================================
 Check                                   Result
@@ -268,7 +268,7 @@ Check                                   Result
 DRC, kit KLayout deck                   no errors
 DRC, Magic full rules                   no errors, including tap distance
 LVS (Magic and netgen)                  match, 101 transistors, sizes within 1 %
-Stage 1 with its neighbours, extracted   0.08 mV to 0.45 mV at 40 ns, met
+Stage 1 with its neighbours, extracted   0.09 mV to 0.46 mV at 40 ns, met
 ======================================  =========================================
 
 Density, antenna rules and wire resistance (``parasitics = "c"``) were not checked.

@@ -22,45 +22,45 @@ redundant stage codes. Every analog block is hand-written SPICE on the kit's 1.8
 ## Results
 
 The table below is from the whole run `signoff run signoff/thrush_ring.toml` that `make test`
-made on 2026-12-21 on commit 11a0333, whose circuits and benches are those of this commit. That
-run ended SIGNOFF OPEN. It was printed by
-`scripts/results_table.py --config signoff/thrush_ring.toml --run build/signoff/thrush_ring`.
+made on 2026-12-21 on commit 6995d8f, whose circuits and benches are those of this commit. That
+run ended SIGNOFF FAIL on one item only: the pending row of stability_mismatch, which the run
+met, was still listed, and it is removed since; every other miss is in `signoff/pending`. It
+was printed by `scripts/results_table.py --config signoff/thrush_ring.toml --run build/signoff/thrush_ring`.
 A figure marked x comes from a bench that holds the extracted stage 1, with stages 2 to 6 and
 the other blocks from their schematics, and one marked s from the schematics alone. m marks
 the real-number model (characterised on the same circuit), x+m the transistor staircase
 against the model, r the correction logic's RTL in Icarus and f its routed layout from the
 OpenROAD flow. Rows in bold miss their limit or have no figure, and each stands in
-`signoff/pending` with its reason. A `.ci/run` on a fresh clone of commit 1912fee, which holds
-the same circuits and benches, gave the same figures for all three configurations in 50.3
-minutes.
+`signoff/pending` with its reason. The note "CPU time" records the time of that run and of
+`.ci/run` on a fresh clone.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
 |---|---|---|---|---|---|---|
 | staircase_typical | at most 1 LSB | 0 x |  |  |  |  |
-| staircase | at most 1 LSB | 0 x | 1 x | 0 x | 0 x |  |
-| staircase_10msps | at most 1 LSB | 1 x (fclk=1e+07) |  |  |  |  |
+| staircase | at most 1 LSB | 0 x | 0 x | 0 x | 0 x |  |
+| staircase_10msps | at most 1 LSB | 0 x (fclk=1e+07) |  |  |  |  |
 | staircase_mismatch | at most 1 LSB |  |  |  |  | 0 x to 1 x, 3 at ss_hot |
-| power | at most 2.2 mW | 1.08 x |  |  |  |  |
-| settling | at most 1.2 mV | 0.0921 x | 0.168 x | 0.453 x | 0.0782 x |  |
-| settling_mismatch | at most 1.2 mV |  |  |  |  | 0.0345 x to 0.606 x, 5 at ss_hot |
-| noise | at most 350 uV | 265 x (temp=85) | 283 x (temp=85) |  | 257 x (temp=85) |  |
+| power | at most 2.2 mW | 1.09 x |  |  |  |  |
+| settling | at most 1.2 mV | 0.0925 x | 0.134 x | 0.46 x | 0.186 x |  |
+| settling_mismatch | at most 1.2 mV |  |  |  |  | 0.0513 x to 0.582 x, 5 at ss_hot |
+| noise | at most 350 uV | 269 x (temp=85) | 286 x (temp=85) |  | 259 x (temp=85) |  |
 | comparator_offset | at most 20 mV | 8.41 s (sigma of 30 samples) |  |  |  |  |
-| stability | at most 1 mV | 0.144 x | 0.271 x | 0.324 x | 0.0775 x |  |
-| **stability_mismatch** | at most 1 mV |  |  |  |  | 0.216 x to 1.39 x, 5 at ss_cold |
+| stability | at most 1 mV | 0.146 x | 0.269 x | 0.323 x | 0.0777 x |  |
+| stability_mismatch | at most 1 mV |  |  |  |  | 0.214 x to 0.886 x, 5 at ss_cold |
 | startup | at most 8 cycles | 5 x | 5 x | 5 x | 5 x |  |
-| model_sndr | at least 46 dB | 46.5 m | 49.1 m | 49 m | 48.3 m |  |
-| model_agreement | at most 1 LSB | 1 x+m | 1 x+m | 1 x+m | 1 x+m |  |
+| model_sndr | at least 46 dB | 48.9 m | 49.1 m | 49.2 m | 49.1 m |  |
+| model_agreement | at most 1 LSB | 0 x+m | 0 x+m | 1 x+m | 1 x+m |  |
 | logic_bench | at most 0 failures | 0 r |  |  |  |  |
 | logic_reset | at most 0 outputs | 0 r |  |  |  |  |
 | flow_setup_slack | at least 0 ns | 28.5 f |  |  |  |  |
 | flow_hold_slack | at least 0 ns | 0.201 f |  |  |  |  |
 | flow_violations | at most 0 violations | 0 f |  |  |  |  |
-| residue_spread | at most 4 mV | 1.91 x | 0.627 x | 0.789 x | 3.4 x |  |
-| **stage_gain_error** | at most 0.2 % | 0.181 x | 0.155 x | 0.0641 x | 0.281 x |  |
-| **stage_offset** | at most 0.5 mV | 3.13 x | 2.18 x | 3.38 x | 3.93 x |  |
-| **stage_deadzone** | at most 1 mV | 0.228 x | no value | 0.361 x | 0.346 x |  |
-| **stage_recovery** | at most 0.5 mV | 0.133 x | 0.685 x | 0.676 x | 0.408 x |  |
-| noise_amplifier_share | at least 10 uV | 182 x (temp=85) | 219 x (temp=85) |  | 151 x (temp=85) |  |
+| residue_spread | at most 4 mV | 1.75 x | 0.552 x | 0.794 x | 2.87 x |  |
+| **stage_gain_error** | at most 0.2 % | 0.205 x | 0.0924 x | 0.0733 x | 0.313 x |  |
+| **stage_offset** | at most 0.5 mV | 2.14 x | 1.45 x | 3.35 x | 3.8 x |  |
+| **stage_deadzone** | at most 1 mV | 0.239 x | no value | 0.406 x | 0.452 x |  |
+| **stage_recovery** | at most 0.5 mV | 0.136 x | 0.191 x | 0.67 x | 0.417 x |  |
+| noise_amplifier_share | at least 10 uV | 187 x (temp=85) | 224 x (temp=85) |  | 153 x (temp=85) |  |
 | clock_gap | 1.5 to 4 ns | 2.25 s | 3.07 s | 3 s | 1.73 s |  |
 | clock_early_lead_min | at least 1 ns | 1.56 s | 2.17 s | 2.04 s | 1.16 s |  |
 | clock_early_lead_max | at most 2.5 ns | 1.56 s | 2.17 s | 2.04 s | 1.16 s |  |
@@ -72,12 +72,14 @@ minutes.
 | ladder_current | at most 5 uA | 3.49 s | 3.02 s | 3.16 s | 4.08 s |  |
 
 Corners: tt is 1.8 V and 27 C, ss_hot 1.7 V and 85 C, ss_cold 1.7 V and 0 C, ff_cold 1.9 V
-and 0 C. The noise rows run at 85 C at each of their corners. At tt, ss_cold and ff_cold every
-staircase level reads its ideal code, and at ss_hot 13 of the 20 levels read one code below.
-The converter's input-referred offset comes from the rest point of the ring amplifiers and the
-charge of the summing-node switches (row stage_offset). Power at 5 MS/s is 1.08 mW at tt,
-0.69 mW at ss_hot, 0.37 mW at ss_cold and 2.02 mW at ff_cold, from the same staircase runs.
-The model's SNDR is 46.5 dB to 49.1 dB near Nyquist, and the correction logic meets timing at
+and 0 C. The noise rows run at 85 C at each of their corners. At the four corners every
+staircase level, each at the centre of its code, reads its ideal code. The settling bench's
+inputs leave residues near both ends of the range and mid-range (0.9 V to 1.02 V). The
+converter's input-referred offset comes from the rest point of the ring amplifiers and the
+charge of the summing-node switches (row stage_offset). The stage gain error at tt misses by
+0.005 % in stage 6, whose fit leans on the decisions of its inputs (see `signoff/pending`).
+Power at 5 MS/s is 1.09 mW at tt, 0.70 mW at ss_hot, 0.37 mW at ss_cold and 2.04 mW at
+ff_cold, from the same staircase runs. The model's SNDR is 48.9 dB to 49.2 dB near Nyquist, and the correction logic meets timing at
 10 MHz with 0.20 ns of hold slack, in 2071 um2.
 
 `signoff run signoff/stage1.toml` in the same `make test` ended SIGNOFF PASS. DRC and LVS of
@@ -87,10 +89,11 @@ the ladder, and stage 2 as its load.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
 |---|---|---|---|---|---|---|
-| settling | at most 1.2 mV | 0.0921 x | 0.168 x | 0.453 x | 0.0782 x |  |
+| settling | at most 1.2 mV | 0.0925 x | 0.134 x | 0.46 x | 0.186 x |  |
 
 `signoff run signoff/crossed.toml` in the same `make test` ended SIGNOFF OPEN. Its rows hold
-the worst of the crossed corners, every one missed. The record "Crossed corners" holds every
+the worst of the crossed corners in the record; settling at fs, 85 C, 1.7 V is met since stage
+1's second stage was widened, and every other figure there is missed. The record "Crossed corners" holds every
 short bench at the fourteen crossings of 2026-12-20. It was made with the earlier stage deck
 (stages 1, 2, 3 and a stage-6 build), the default solver and the 0.42 um summing-node
 switches, and has not been made again:
@@ -98,12 +101,12 @@ switches, and has not been made again:
 | Row | Limit | ss_cold_high | ff_hot_low | ff_hot_high | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high | sf_hot_low | sf_cold_high | sf_cold_low | sf_hot_high | fs_hot_low | fs_cold_high | fs_cold_low | fs_hot_high | Samples |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | **staircase** | at most 1 LSB |  | 2 x |  |  |  |  |  |  |  |  |  | 3 x |  |  |  |  |
-| **settling** | at most 1.2 mV |  |  |  |  |  |  |  |  |  | 2.36 x |  | 4.56 x |  |  |  |  |
-| **residue_spread** | at most 4 mV |  | 7.95 x |  |  |  |  |  |  |  |  |  | 9.24 x |  |  |  |  |
+| **settling** | at most 1.2 mV |  |  |  |  |  |  |  |  |  | 8.24 x |  | 0.0979 x |  |  |  |  |
+| **residue_spread** | at most 4 mV |  | 7.02 x |  |  |  |  |  |  |  |  |  | 7.44 x |  |  |  |  |
 | **stability** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  | 1.45 x |  |  |  |  |
-| **stage_gain_error** | at most 0.2 % |  | 0.97 x |  |  |  |  |  |  |  |  |  | 1.43 x |  |  |  |  |
-| **stage_recovery** | at most 0.5 mV |  | 4.82 x |  |  |  |  |  |  |  |  |  | 15.9 x |  |  |  |  |
-| **stage_offset** | at most 0.5 mV |  | 5 x |  |  |  |  |  |  |  |  |  | 10.1 x |  |  |  |  |
+| **stage_gain_error** | at most 0.2 % |  | 0.706 x |  |  |  |  |  |  |  |  |  | 1.54 x |  |  |  |  |
+| **stage_recovery** | at most 0.5 mV |  | 7.53 x |  |  |  |  |  |  |  |  |  | 16.1 x |  |  |  |  |
+| **stage_offset** | at most 0.5 mV |  | 4.85 x |  |  |  |  |  |  |  |  |  | 9.9 x |  |  |  |  |
 | **stage_deadzone** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  | no value |  |  |  |  |
 
 The crossings are ss at 0 C and 1.9 V (ss_cold_high), ff at 85 C and 1.7 V (ff_hot_low), ff
