@@ -13,6 +13,14 @@ inputs in 13 clock periods where it converted six in 8, and took 1.8 to 2.3 minu
 (converter at four corners and five mismatch samples, and the stage-1 row at four corners);
 its staircase took 8.1 minutes at tt and its stage deck 6.8 minutes there.
 
+``.ci/run`` on a fresh clone of commit 3995cd7 (the circuits and benches of 6995d8f, with the
+documents and ``signoff/pending`` of that run), with an empty HOME on the otherwise idle
+machine, ended with exit status 0 in 31.8 minutes of wall time and 194 CPU-minutes (user
+192.3, system 1.9, from ``/usr/bin/time``): stage 1 SIGNOFF PASS, the converter and the
+crossed corners SIGNOFF OPEN with every failing item in ``signoff/pending``, the converter's
+three planted faults caught, and every figure of the three configurations the same as in
+that ``make test``.
+
 The ``make test`` of 2026-12-21 on commit 11a0333 took 61.3 minutes of wall time and 355
 CPU-minutes (user 352.8, system 2.3, from ``/usr/bin/time``). For its last 16 minutes, while
 the converter's planted faults ran, a clean-clone ``.ci/run`` shared the machine with it. That

@@ -15,9 +15,9 @@ all that the settling and stability benches held, settled within 0.45 mV.
 Cause
 -----
 The output stage of the ring amplifier rested with too much current at ss_cold for the delay
-that the drawn stage's wiring adds inside the loop. The gap between vcp and vcn is the second
-stage's current through the bias pair, and that current follows the input inverter's trip
-current: in an operating-point deck of the amplifier alone with its loop closed at 0.9 V (a
+that the drawn stage's wiring adds inside the loop. The gap between vcp and vcn is the drop
+that the second stage's current makes across the bias pair, and that current follows the
+input inverter's trip current: in an operating-point deck of the amplifier alone with its loop closed at 0.9 V (a
 scratch deck, not in the project), it was 4.0 uA at ss_cold against 38 uA at ff, 85 C, 1.9 V,
 so the gap spanned 0.26 V to 1.07 V and the rest current 0.31 uA at ss_cold to 0.11 uA at
 ff, 85 C, 1.9 V. At ss_cold that left the output devices both conducting at rest, with no dead
@@ -45,6 +45,10 @@ against 0.28, 0.21, 0.31 and 0.20 uA before. Stages 2 to 6 are unchanged. The la
 stage 1 carries the same sizes, and DRC and LVS are clean. In the same run the stage-1 row
 reads 0.09 mV at tt, 0.13 mV at ss_hot, 0.46 mV at ss_cold and 0.19 mV at ff_cold, and the
 ringing under mismatch at ss_cold, 0.21 mV to 0.89 mV over the five samples, meets its row.
+Twelve more inputs, whose residues end from 0.45 V to 1.40 V, were run in a scratch copy of
+the settling deck on the extracted netlist of that run: at most 0.38 mV at 40 ns and 0.67 mV
+from 40 ns to the sampling instant at ss_cold, and at most 0.11 mV at 40 ns at tt, ss_hot and
+ff_cold.
 
 Widening the second stage alone met ss_cold but let the residue creep at ss_hot and ff_cold,
 widening the pair with it rang more, and lengthening the bias PMOS or adding Miller
