@@ -313,8 +313,8 @@ Mid-range ringing of the drawn stage 1 (row settling at ss_cold)
 -----------------------------------------------------------------
 
 With the settling bench's mid-range inputs added, the drawn stage 1 missed the row at ss_cold
-(1.61 mV). Each change below was made to the device lines of stage 1's extracted netlist (the
-wiring of the drawing as it was), and the settling bench with its eleven conversions was run on
+(1.61 mV). Each change below was made to the device lines of stage 1's extracted netlist of
+commit 16beeb8 (the wiring of the drawing as it was), and the settling bench with its eleven conversions was run on
 it, with stage 2 and the neighbours as in the bench. Figures are the worst error 40 ns into
 amplification in mV. ff_hot_high is ff, 85 C, 1.9 V; fs_hot_low and sf_cold_low are crossings
 of signoff/crossed.toml. These were scratch runs of that deck, outside signoff.
@@ -353,6 +353,6 @@ and v1 (7, 8) damps the ringing but lowers the loop gain, and the residue then c
 layout, which sets each device's column by its length; 18 gives the bias NMOS the same
 conductance by width, so the columns stay where they were. Drawn and extracted, 18 reads
 0.46 mV at ss_cold, 0.09 mV at tt, 0.13 mV at ss_hot and 0.19 mV at ff_cold in the stage-1 row
-(signoff sim of signoff/stage1.toml), and 0.26 mV at ff, 85 C, 1.9 V and 0.10 mV at fs, 85 C,
+(signoff sim of signoff/stage1.toml on the tree of commit 6995d8f), and 0.26 mV at ff, 85 C, 1.9 V and 0.10 mV at fs, 85 C,
 1.7 V in the settling bench of signoff/crossed.toml. At sf, 0 C, 1.7 V the pull-up to 1.5 V
 is slower than before (8.2 mV against 2.4 mV); that crossing's row was already missed.

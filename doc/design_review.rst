@@ -356,7 +356,7 @@ Faults found in the finished design
      - Fix
      - Covered by
    * - G1
-     - Drawn stage 1 rang at ss_cold for mid-range residues: 1.61 mV at 40 ns.
+     - Drawn stage 1 rang at ss_cold, mid-range residues: 1.61 mV at 40 ns (extracted, 16beeb8).
      - Serious
-     - Stage 1's second stage 1.5 times, its bias NMOS twice as wide; redrawn.
-     - Mid-range inputs of the settling bench; settling rows
+     - Stage 1's second stage 1.5 times, bias NMOS twice as wide; redrawn.
+     - Mid-range settling inputs; settling rows

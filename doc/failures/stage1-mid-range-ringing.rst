@@ -16,16 +16,17 @@ Cause
 -----
 The output stage of the ring amplifier rested with too much current at ss_cold for the delay
 that the drawn stage's wiring adds inside the loop. The gap between vcp and vcn is the drop
-that the second stage's current makes across the bias pair, and that current follows the
-input inverter's trip current: in an operating-point deck of the amplifier alone with its loop closed at 0.9 V (a
-scratch deck, not in the project), it was 4.0 uA at ss_cold against 38 uA at ff, 85 C, 1.9 V,
-so the gap spanned 0.26 V to 1.07 V and the rest current 0.31 uA at ss_cold to 0.11 uA at
-ff, 85 C, 1.9 V. At ss_cold that left the output devices both conducting at rest, with no dead
-zone to damp the loop. Extraction adds about 9 fF on v1 and 11 fF on vcp and vcn; in the scratch
-copy, taking those capacitors out of the extracted netlist brought the largest error after
-40 ns from 2.09 mV to 0.74 mV and 0.69 mV, while taking out the 3.4 fF between g and v1, which
-acts as Miller compensation across the input inverter, raised it to 6.6 mV. Residues near the ends of the
-range do not ring because the output device that pulls is then near triode.
+that the second stage's current makes across the bias pair, and that current follows the input
+inverter's trip current: in an operating-point deck of the schematic amplifier alone with its
+loop closed at 0.9 V (a scratch deck, not in the project), it was 4.0 uA at ss_cold against 38
+uA at ff, 85 C, 1.9 V, so the gap spanned 0.26 V to 1.07 V and the rest current 0.31 uA at
+ss_cold to 0.11 uA at ff, 85 C, 1.9 V. At ss_cold that left the output devices both conducting
+at rest, with no dead zone to damp the loop. Extraction adds about 9 fF on v1 and 11 fF on vcp
+and vcn; in the scratch copy, taking those capacitors out of the extracted netlist brought the
+largest error after 40 ns from 2.09 mV to 0.74 mV and 0.69 mV, while taking out the 3.4 fF
+between g and v1, which acts as Miller compensation across the input inverter, raised it to 6.6
+mV. Residues near the ends of the range do not ring because the output device that pulls is
+then near triode.
 
 The same spread leaves the output stage with its least current at ff, 85 C, 1.9 V, where the
 residue crept near 0.3 V.
