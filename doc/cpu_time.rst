@@ -19,7 +19,11 @@ machine, ended with exit status 0 in 31.8 minutes of wall time and 194 CPU-minut
 192.3, system 1.9, from ``/usr/bin/time``): stage 1 SIGNOFF PASS, the converter and the
 crossed corners SIGNOFF OPEN with every failing item in ``signoff/pending``, the converter's
 three planted faults caught, and every figure of the three configurations the same as in
-that ``make test``.
+that ``make test``. A second ``.ci/run`` the same way on a fresh clone of commit 3bd8bad,
+which adds only that record and one sentence of a design-failure note, ended with exit status
+0 in 26.4 minutes and 159 CPU-minutes (user 157.1, system 1.5), with the same figures. Both
+are over the 150 CPU-minutes that CI must come under; nothing was done here to bring the decks
+down, and the settling deck's five added conversions cost about 12 CPU-minutes of it.
 
 The ``make test`` of 2026-12-21 on commit 11a0333 took 61.3 minutes of wall time and 355
 CPU-minutes (user 352.8, system 2.3, from ``/usr/bin/time``). For its last 16 minutes, while

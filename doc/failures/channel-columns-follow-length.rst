@@ -13,10 +13,10 @@ Cause
 ``layout/stage1.py`` places each row of the ring amplifier from left to right, so every
 device's columns (its two terminals and its gate column 0.5 um beyond) follow the lengths of
 the devices before it. Each pin runs in met1 straight up or down to its net's track in the
-channel. A shorter bias NMOS moved the enable-switch NMOS's gate column under the PMOS row's
-enable gate column, and their met1 runs overlapped between the en and en_n tracks. Keeping
-the room after it moved the bias NMOS's own gate column (vdd_n) under the gate column of the
-second-stage PMOS (v1).
+channel, so a pin of the NMOS row and one of the PMOS row that land in the same column join
+wherever their runs overlap. A shorter bias NMOS moved the columns of every device after it.
+The shorts were not traced wire by wire; the nets that joined (pa and pa_n, then v1 and vdd,
+which reaches the bias NMOS's gate as vdd_n) all have pins beside those moved columns.
 
 Fix
 ---
