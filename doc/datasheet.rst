@@ -604,6 +604,27 @@ The model follows the transistors within one code. On the 20 staircase levels it
 the transistors' at tt and ss_hot, and differ by one code at 18 levels at ss_cold (the model
 one lower each time) and at 7 at ff_cold (five lower, two higher) (row model_agreement).
 
+Settling over supply and temperature
+------------------------------------
+
+The settling row holds at every crossing of 1.7 V and 1.9 V with 0 C and 85 C at tt, ss and
+ff. Three of those crossings are locked corners (table above). The other nine were run with
+``signoff sim signoff/crossed.toml settling --corner NAME --samples 0`` on 2026-12-21 on the
+tree of commit b4a92b7, stage 1 extracted, over the eleven inputs of the settling bench:
+
+=========== ======= ======= ======= ======= ===================
+Process     0 C,    0 C,    85 C,   85 C,   Worst error at 40 ns
+            1.7 V   1.9 V   1.7 V   1.9 V   (mV, limit 1.2)
+=========== ======= ======= ======= ======= ===================
+tt          0.91    0.15    0.67    0.03    0.91
+ss          (0.46)  0.57    (0.13)  0.29    0.57
+ff          0.11    (0.19)  0.04    0.26    0.26
+=========== ======= ======= ======= ======= ===================
+
+Figures in brackets are the locked corners ss_cold, ss_hot and ff_cold of the run above. The
+settling row of ``signoff/crossed.toml`` holds ff at 85 C and 1.9 V, where the residue near
+0.3 V crept before stage 1's second stage and bias NMOS were widened.
+
 Power
 -----
 

@@ -360,3 +360,8 @@ Faults found in the finished design
      - Serious
      - Stage 1's second stage 1.5 times, bias NMOS twice as wide; redrawn.
      - Mid-range settling inputs; settling rows
+   * - G2
+     - Drawn stage 1 crept near 0.3 V at ff, 85 C, 1.9 V: 1.43 mV at 40 ns (extracted, 16beeb8 sizes).
+     - Serious
+     - The same widening as G1; 0.26 mV (b4a92b7).
+     - Settling row at ff_hot_high in crossed.toml

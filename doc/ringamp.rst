@@ -146,7 +146,10 @@ of stage 6 at tt comes from a fit over conversions whose decision moves the resi
 Stage 1's rest current is 0.12 uA to 0.22 uA over the four corners, and the output stages of
 stages 2 to 6 rest at 17 nA to 0.14 uA. Settling is 0.09 mV to 0.46 mV 40 ns into
 amplification at the four corners, for residues near both ends of the range and mid-range, and
-at most 0.58 mV over the five mismatch samples at ss_hot. At ss_hot the stage-6 loop, whose
+at most 0.58 mV over the five mismatch samples at ss_hot. At the nine other crossings of 1.7 V
+and 1.9 V with 0 C and 85 C at tt, ss and ff it is 0.03 mV to 0.91 mV (tt, 0 C, 1.7 V the
+largest), in the settling bench of ``signoff/crossed.toml`` run on 2026-12-21 on the tree of
+commit b4a92b7 with stage 1 extracted. At ss_hot the stage-6 loop, whose
 output stage rests at 17 nA, still creeps when the dead-zone test starts, so the stage deck
 gives no dead zone for it there. At ss_cold the residue still moves at the sampling instant,
 so the conversion after an input beyond the range differs by 0.67 mV from one after an input

@@ -109,9 +109,12 @@ switches, and has not been made again:
 | **stage_offset** | at most 0.5 mV |  | 4.85 x |  |  |  |  |  |  |  |  |  | 9.9 x |  |  |  |  |
 | **stage_deadzone** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  | no value |  |  |  |  |
 
-The crossings are ss at 0 C and 1.9 V (ss_cold_high), ff at 85 C and 1.7 V (ff_hot_low), ff
+The crossings in the record are ss at 0 C and 1.9 V (ss_cold_high), ff at 85 C and 1.7 V (ff_hot_low), ff
 at 85 C and 1.9 V (ff_hot_high), tt with passives high and low, ss and ff with their passives at the opposite extreme, and sf and
-fs at both temperature and supply extremes. The datasheet sets the extracted figures beside
+fs at both temperature and supply extremes. `signoff/crossed.toml` also lists ss at 85 C and
+1.9 V, ff at 0 C and 1.7 V and tt at the four crossings of 1.7 V and 1.9 V with 0 C and 85 C,
+which the record does not hold; the settling bench alone was run there (datasheet, section
+"Settling over supply and temperature"). The datasheet sets the extracted figures beside
 the schematic ones and gives each row's least, typical and largest figure.
 
 ## Tools
