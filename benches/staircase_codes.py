@@ -129,9 +129,23 @@ def ideal_code(level, levels):
     return (256 * (2 * level + 1)) // (2 * levels)
 
 
-def read_levels(path, levels, first, latency):
+def parse_codes(text, levels):
+    """The ideal code of each level, from a comma-separated list of codes 0 to 255."""
+    try:
+        codes = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise InputError(f"--codes '{text}' is not a list of whole numbers") from None
+    if len(codes) != levels:
+        raise InputError(f"--codes lists {len(codes)} codes for {levels} levels")
+    if any(not 0 <= code <= 255 for code in codes):
+        raise InputError(f"--codes '{text}' holds a code outside 0 to 255")
+    return codes
+
+
+def read_levels(path, levels, first, latency, codes=None):
     """Ideal code, read code (None when valid is low or the read falls beyond the data) and
-    a line of text for each level."""
+    a line of text for each level. The ideal codes are those given, or else those of levels
+    at the centres of codes spread evenly over the range."""
     data = read_wrdata(path, ["clk", "valid"] + BITS)
     print(f"staircase_codes: {len(data['time'])} rows from {path}")
     clock = Clock(data)
@@ -143,7 +157,7 @@ def read_levels(path, levels, first, latency):
 
     results = []
     for level in range(levels):
-        ideal = ideal_code(level, levels)
+        ideal = ideal_code(level, levels) if codes is None else codes[level]
         sample = clock.falling[first + level]
         edge = bisect.bisect_right(clock.rising, sample) + latency - 1
         moment = clock.rising[edge] + clock.period / 4 if edge < len(clock.rising) else None
@@ -159,9 +173,9 @@ def read_levels(path, levels, first, latency):
     return results
 
 
-def measure(path, levels, first, latency):
+def measure(path, levels, first, latency, codes=None):
     worst = 0
-    for level, (ideal, code, text) in enumerate(read_levels(path, levels, first, latency)):
+    for level, (ideal, code, text) in enumerate(read_levels(path, levels, first, latency, codes)):
         error = MISSED if code is None else abs(code - ideal)
         print(f"level {level}: {text}, error {error}")
         worst = max(worst, error)
@@ -174,12 +188,15 @@ def main(argv=None):
     parser.add_argument("--levels", type=int, default=20)
     parser.add_argument("--first", type=int, default=2)
     parser.add_argument("--latency", type=int, default=5)
+    parser.add_argument("--codes", help="ideal code of each level, comma-separated, for levels "
+                                        "that do not sit at the centres of evenly spread codes")
     args = parser.parse_args(argv)
     if args.levels < 1 or args.first < 0 or args.latency < 1:
         parser.error("levels and latency must be positive and first not negative")
 
     try:
-        worst = measure(data_path(args.file), args.levels, args.first, args.latency)
+        codes = None if args.codes is None else parse_codes(args.codes, args.levels)
+        worst = measure(data_path(args.file), args.levels, args.first, args.latency, codes)
     except InputError as error:
         sys.exit(f"staircase_codes: {error}")
     print(f"max_error_lsb = {worst}")

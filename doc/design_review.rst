@@ -365,3 +365,8 @@ Faults found in the finished design
      - Serious
      - The same widening as G1; 0.26 mV (b4a92b7).
      - Settling row at ff_hot_high in crossed.toml
+   * - G3
+     - At tt, 85 C, 1.7 V, levels just above code edges read two codes low (16beeb8 sizes).
+     - Minor
+     - Stage 1's auto-zero NMOS 0.7 um; stage-1 offset -4.3 to -1.5 mV at tt. Missed still at ff, 85 C, 1.7 V.
+     - Row staircase_edges in crossed.toml

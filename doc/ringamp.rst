@@ -48,7 +48,8 @@ Stage 1 is drawn, so its amplifier carries the extracted capacitances instead, a
 shared cell stays free of ideal elements for LVS.
 
 Parameters ``wi`` and ``wo`` scale the input inverter (NMOS width in um, PMOS twice that)
-and the output stage (PMOS width in um, NMOS half that).
+and the output stage (PMOS width in um, NMOS half that). ``w2``, ``wbn`` and ``waz`` set the
+second stage, the bias NMOS and the auto-zero NMOS, as the table below gives.
 
 =========== ===== ===== ================================================
 Instance    wi    wo    Load
@@ -87,8 +88,11 @@ Device                           W / L (um)   Reason
 M1N, M1P                         wi, 2 wi /   minimum length keeps v1 fast. At 0.35 um the
                                  0.15         gain rose from about 10 to 75, but the loop
                                               relaxation-oscillated
-az switch (LVT pair)             0.42 / 0.15, the trip point sits mid-rail, where a 1.8 V
-                                 0.42 / 0.35  pair hardly conducts at ss_cold
+az switch (LVT pair)             waz / 0.15,  the trip point sits mid-rail, where a 1.8 V
+                                 0.42 / 0.35  pair hardly conducts at ss_cold. waz is 0.42
+                                              in stages 2 to 6 and 0.7 in stage 1, where
+                                              the NMOS's charge cancels part of the
+                                              PMOS's on g and so lifts the rest point
 M2P, M2N                         w2, w2/2 /   same ratio as the input inverter, so the two
                                  0.15         trip points track. The current returns vcp
                                               and vcn quickly after a slew. w2 is 1.5 in

@@ -625,7 +625,7 @@ def mdac_array():
 
 def ringamp():
     """Ring amplifier with C_AZ on its left; every size comes from the table below."""
-    sizes = {"m1n": (4, 0.15), "m1p": (8, 0.15), "sazn": (0.42, 0.15), "sazp": (0.42, 0.35),
+    sizes = {"m1n": (4, 0.15), "m1p": (8, 0.15), "sazn": (0.7, 0.15), "sazp": (0.42, 0.35),
              "m2p": (2.25, 0.15), "m2n": (1.125, 0.15), "mbp": (0.63, 0.35), "mbn": (1.26, 1.0),
              "svcp": (0.42, 0.15), "svcn": (0.42, 0.15), "m3p": (4, 0.15), "m3n": (2, 0.15)}
     lvt = {"sazn", "sazp", "mbp"}

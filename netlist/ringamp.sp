@@ -1,8 +1,9 @@
 * Actively biased ring amplifier
 * wi sets the input inverter and wo the output stage, so each stage scales them to its load.
 * w2 sets the second stage and wbn the bias NMOS, which together set the dead zone.
+* waz sets the auto-zero NMOS, which balances the charge the auto-zero switch leaves on g.
 * g, v1, vcp, vcn and x are brought out so that the schematic stages can carry their wire loads.
-.subckt ringamp sum out az az_n en en_n g v1 vcp vcn x vdd vss wi=4 wo=4 w2=1.5 wbn=0.63
+.subckt ringamp sum out az az_n en en_n g v1 vcp vcn x vdd vss wi=4 wo=4 w2=1.5 wbn=0.63 waz=0.42
 
 * auto-zero capacitor
 * 4 units (200 fF): its kT/C is 157 uV at 85 C in the noise bench
@@ -23,8 +24,10 @@ xm1p v1 g vdd vdd sky130_fd_pr__pfet_01v8 w={2*wi} l=0.15 ad={0.58*wi} as={0.58*
 
 * auto-zero switch
 * low-threshold pair: the trip point sits mid-rail, where a 1.8 V pair barely conducts at ss_cold
-* minimum size keeps the charge it leaves on the gate small
-xsazn g az v1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The PMOS is the smallest low-threshold device (0.42 / 0.35) and leaves more charge on g than
+* a minimum NMOS takes off when both open, which pulls the rest point low; waz widens the NMOS
+* to cancel that where the offset counts most.
+xsazn g az v1 vss sky130_fd_pr__nfet_01v8_lvt w={waz} l=0.15 ad={0.29*waz} as={0.29*waz} pd={2*waz+0.58} ps={2*waz+0.58}
 xsazp g az_n v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage

@@ -15,6 +15,10 @@ EDGE = 1e-9
 HIGH = 1.8
 IDEAL = [6, 19, 32, 44, 57, 70, 83, 96, 108, 121,
          134, 147, 160, 172, 185, 198, 211, 224, 236, 249]
+# the codes of the edge staircase, whose levels sit just above their codes' lower edges
+EDGES = [6, 19, 32, 44, 57, 64, 83, 96, 108, 121,
+         128, 147, 160, 172, 185, 192, 211, 224, 229, 249]
+EDGE_LIST = ",".join(str(code) for code in EDGES)
 
 
 class Waveforms:
@@ -138,6 +142,39 @@ class StaircaseCodesTest(ScriptCase):
         codes = [(256 * (2 * level + 1)) // 20 for level in range(10)]
         self.assertEqual(codes[:3], [12, 38, 64])
         self.assertEqual(self.error_of(codes, "--levels", "10"), 0)
+
+    def test_given_codes_give_zero(self):
+        self.assertEqual(self.error_of(EDGES, "--codes", EDGE_LIST), 0)
+        self.assertIn("level 18: code 229, ideal 229, error 0", self.output)
+
+    def test_given_codes_two_low(self):
+        # a transfer just over 1 LSB low reads two codes low at a level just above an edge
+        codes = list(EDGES)
+        codes[5] -= 2
+        codes[10] -= 1
+        self.assertEqual(self.error_of(codes, "--codes", EDGE_LIST), 2)
+        self.assertIn("level 5: code 62, ideal 64, error 2", self.output)
+
+    def test_given_codes_worst_in_both_orders(self):
+        for early, late in ((1, -2), (-2, 1), (2, -1), (-1, 2)):
+            with self.subTest(early=early, late=late):
+                codes = list(EDGES)
+                codes[3] += early
+                codes[18] += late
+                self.assertEqual(self.error_of(codes, "--codes", EDGE_LIST), 2)
+
+    def test_centre_codes_against_edge_list(self):
+        # the centre staircase read against the edge codes is off where the lists differ
+        self.assertEqual(self.error_of(IDEAL, "--codes", EDGE_LIST), 7)
+
+    def test_codes_garbled(self):
+        staircase_record(self.path, EDGES)
+        for text, message in (("6,19,x", "not a list of whole numbers"),
+                              ("6,19,32", "lists 3 codes for 20 levels"),
+                              (EDGE_LIST.replace("249", "256"), "outside 0 to 255"),
+                              ("", "not a list of whole numbers")):
+            with self.subTest(text=text):
+                self.assert_fails(self.run_script("--codes", text), message)
 
     def test_valid_low_counts_as_missed(self):
         self.assertEqual(self.error_of(IDEAL, invalid={11}), 256)
