@@ -25,6 +25,20 @@ which adds only that record and one sentence of a design-failure note, ended wit
 are over the 150 CPU-minutes that CI must come under; nothing was done here to bring the decks
 down, and the settling deck's five added conversions cost about 12 CPU-minutes of it.
 
+``.ci/run`` on a fresh clone of commit ce6ae64, which adds the settling row at ff, 85 C, 1.9 V
+to the crossed corners, ended with exit status 0 in 45.6 minutes of wall time and 215
+CPU-minutes (user 213.1, system 1.9), with the same verdicts and the planted faults caught.
+Design simulations shared the machine for most of that run, which lengthened its wall time;
+the added row costs about 2 CPU-minutes.
+
+``.ci/run`` on a fresh clone of commit 5a422d7, which adds the code-edge staircase at two
+crossings and the centre staircase at sf, 0 C, 1.7 V to the crossed corners, ended with exit
+status 0 in 34.8 minutes of wall time and 227 CPU-minutes (user 225.3, system 2.0), on an
+otherwise idle machine: stage 1 SIGNOFF PASS, the converter and the crossed corners SIGNOFF
+OPEN with every failing item in ``signoff/pending``, and the planted faults caught. The three
+added staircases cost about 12 CPU-minutes. It is still far over the 150 CPU-minutes that CI
+must come under.
+
 The ``make test`` of 2026-12-21 on commit 11a0333 took 61.3 minutes of wall time and 355
 CPU-minutes (user 352.8, system 2.3, from ``/usr/bin/time``). For its last 16 minutes, while
 the converter's planted faults ran, a clean-clone ``.ci/run`` shared the machine with it. That

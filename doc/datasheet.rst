@@ -12,9 +12,9 @@ of the whole converter, characterised from the circuit at each corner, is delive
 simulations.
 
 Unless a line says otherwise, every figure here comes from the whole run ``signoff run
-signoff/thrush_ring.toml`` that ``make test`` made on 2026-12-21 on commit 6995d8f, which
-ended with one item that is not a figure: the pending row of stability_mismatch, which that
-run met, was still listed and is removed since. In that run every bench that holds stage 1 simulates its extracted
+signoff/thrush_ring.toml`` that ``.ci/run`` made on a fresh clone of commit 5a422d7 on
+2026-12-21, whose circuits and benches are those described here. It ended SIGNOFF OPEN, with
+every miss listed in ``signoff/pending``. In that run every bench that holds stage 1 simulates its extracted
 layout (wiring capacitance from Magic), with stages 2 to 6 and the other blocks from their
 schematics. The model and agreement benches characterise that same circuit, and the block
 benches run on the schematics alone.
@@ -148,7 +148,7 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - at most 1 LSB
      - 0
      - 0
-     - 0
+     - 1
      - x
    * - staircase_10msps
      - at most 1 LSB
@@ -160,7 +160,7 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - at most 1 LSB
      - 0
      -
-     - 1
+     - 0
      - x
    * - power
      - at most 2.2 mW
@@ -170,21 +170,21 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - x
    * - settling
      - at most 1.2 mV
-     - 0.0925
-     - 0.0925
-     - 0.46
+     - 0.0924
+     - 0.0924
+     - 0.457
      - x
    * - settling_mismatch
      - at most 1.2 mV
-     - 0.0513
+     - 0.0514
      -
-     - 0.582
+     - 0.577
      - x
    * - noise
      - at most 350 uV
      - 259
-     - 269
-     - 286
+     - 268
+     - 280
      - x
    * - comparator_offset
      - at most 20 mV
@@ -200,9 +200,9 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - x
    * - stability_mismatch
      - at most 1 mV
-     - 0.214
+     - 0.457
      -
-     - 0.886
+     - 0.936
      - x
    * - startup
      - at most 8 cycles
@@ -212,9 +212,9 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - x
    * - model_sndr
      - at least 46 dB
-     - 48.9
-     - 48.9
-     - 49.2
+     - 47.4
+     - 47.4
+     - 49.4
      - m
    * - model_agreement
      - at most 1 LSB
@@ -254,39 +254,39 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - f
    * - residue_spread
      - at most 4 mV
-     - 0.552
+     - 0.457
      - 1.75
      - 2.87
      - x
    * - **stage_gain_error**
      - at most 0.2 %
-     - 0.0733
-     - 0.205
-     - 0.313
+     - 0.0895
+     - 0.178
+     - 0.278
      - x
    * - **stage_offset**
      - at most 0.5 mV
-     - 1.45
-     - 2.14
-     - 3.8
+     - 0.913
+     - 1.74
+     - 3.93
      - x
-   * - **stage_deadzone**
+   * - stage_deadzone
      - at most 1 mV
      - 0.239
      - 0.239
-     - 0.452; no value at ss_hot
+     - 0.543
      - x
-   * - **stage_recovery**
+   * - stage_recovery
      - at most 0.5 mV
-     - 0.136
-     - 0.136
-     - 0.67
+     - 0.14
+     - 0.14
+     - 0.442
      - x
    * - noise_amplifier_share
      - at least 10 uV
-     - 153
-     - 187
-     - 224
+     - 155
+     - 186
+     - 215
      - x
    * - clock_gap
      - 1.5 to 4 ns
@@ -366,7 +366,7 @@ Each row at each corner, in the same run:
      - at most 1 LSB
      - 0 x
      - 0 x
-     - 0 x
+     - 1 x
      - 0 x
      -
    * - staircase_10msps
@@ -382,7 +382,7 @@ Each row at each corner, in the same run:
      -
      -
      -
-     - 0 x to 1 x, 3 at ss_hot
+     - 0 x to 0 x, 3 at ss_hot
    * - power
      - at most 2.2 mW
      - 1.09 x
@@ -392,10 +392,10 @@ Each row at each corner, in the same run:
      -
    * - settling
      - at most 1.2 mV
-     - 0.0925 x
+     - 0.0924 x
      - 0.134 x
-     - 0.46 x
-     - 0.186 x
+     - 0.457 x
+     - 0.198 x
      -
    * - settling_mismatch
      - at most 1.2 mV
@@ -403,11 +403,11 @@ Each row at each corner, in the same run:
      -
      -
      -
-     - 0.0513 x to 0.582 x, 5 at ss_hot
+     - 0.0514 x to 0.577 x, 5 at ss_hot
    * - noise
      - at most 350 uV
-     - 269 x (temp=85)
-     - 286 x (temp=85)
+     - 268 x (temp=85)
+     - 280 x (temp=85)
      -
      - 259 x (temp=85)
      -
@@ -421,7 +421,7 @@ Each row at each corner, in the same run:
    * - stability
      - at most 1 mV
      - 0.146 x
-     - 0.269 x
+     - 0.266 x
      - 0.323 x
      - 0.0777 x
      -
@@ -431,7 +431,7 @@ Each row at each corner, in the same run:
      -
      -
      -
-     - 0.214 x to 0.886 x, 5 at ss_cold
+     - 0.457 x to 0.936 x, 5 at ss_cold
    * - startup
      - at most 8 cycles
      - 5 x
@@ -441,10 +441,10 @@ Each row at each corner, in the same run:
      -
    * - model_sndr
      - at least 46 dB
-     - 48.9 m
-     - 49.1 m
-     - 49.2 m
-     - 49.1 m
+     - 47.4 m
+     - 48.5 m
+     - 49.4 m
+     - 48.8 m
      -
    * - model_agreement
      - at most 1 LSB
@@ -491,44 +491,44 @@ Each row at each corner, in the same run:
    * - residue_spread
      - at most 4 mV
      - 1.75 x
-     - 0.552 x
-     - 0.794 x
+     - 0.68 x
+     - 0.457 x
      - 2.87 x
      -
    * - **stage_gain_error**
      - at most 0.2 %
-     - 0.205 x
-     - 0.0924 x
-     - 0.0733 x
-     - 0.313 x
+     - 0.178 x
+     - 0.0951 x
+     - 0.0895 x
+     - 0.278 x
      -
    * - **stage_offset**
      - at most 0.5 mV
-     - 2.14 x
-     - 1.45 x
-     - 3.35 x
-     - 3.8 x
+     - 1.74 x
+     - 0.913 x
+     - 3.27 x
+     - 3.93 x
      -
-   * - **stage_deadzone**
+   * - stage_deadzone
      - at most 1 mV
      - 0.239 x
-     - no value
-     - 0.406 x
-     - 0.452 x
+     - 0.543 x
+     - 0.407 x
+     - 0.453 x
      -
-   * - **stage_recovery**
+   * - stage_recovery
      - at most 0.5 mV
-     - 0.136 x
-     - 0.191 x
-     - 0.67 x
-     - 0.417 x
+     - 0.14 x
+     - 0.163 x
+     - 0.343 x
+     - 0.442 x
      -
    * - noise_amplifier_share
      - at least 10 uV
-     - 187 x (temp=85)
-     - 224 x (temp=85)
+     - 186 x (temp=85)
+     - 215 x (temp=85)
      -
-     - 153 x (temp=85)
+     - 155 x (temp=85)
      -
    * - clock_gap
      - 1.5 to 4 ns
@@ -594,15 +594,16 @@ Each row at each corner, in the same run:
      - 4.08 s
      -
 
-At the four corners and at 10 MS/s every staircase level, each at the centre of its code,
-reads its ideal code; one of the three mismatch samples at ss_hot reads one code off. The
-converter's offset comes from the rest point of the ring amplifiers and from the charge that
-the summing-node switches inject when they open (row stage_offset). The staircase row allows
-1 LSB and is met at every corner and in each of the three mismatch samples.
+At tt, ss_hot and ff_cold and at 10 MS/s every staircase level, each at the centre of its
+code, reads its ideal code, and so does every level of the three mismatch samples at ss_hot.
+At ss_cold 11 of the 20 levels read one code high. The converter's offset comes from the rest
+point of the ring amplifiers and from the charge that the summing-node switches and the
+auto-zero switches inject when they open (row stage_offset). The staircase row allows 1 LSB
+and is met at every locked corner and in each of the three mismatch samples.
 
 The model follows the transistors within one code. On the 20 staircase levels its codes are
-the transistors' at tt and ss_hot, and differ by one code at 18 levels at ss_cold (the model
-one lower each time) and at 7 at ff_cold (five lower, two higher) (row model_agreement).
+the transistors' at tt and ss_hot, and one lower at 11 levels at ss_cold and at 3 at ff_cold
+(row model_agreement).
 
 Settling over supply and temperature
 ------------------------------------
@@ -610,7 +611,8 @@ Settling over supply and temperature
 The settling row holds at every crossing of 1.7 V and 1.9 V with 0 C and 85 C at tt, ss and
 ff. Three of those crossings are locked corners (table above). The other nine were run with
 ``signoff sim signoff/crossed.toml settling --corner NAME --samples 0`` on 2026-12-21 on the
-tree of commit b4a92b7, stage 1 extracted, over the eleven inputs of the settling bench:
+tree of commit b4a92b7, stage 1 extracted, over the eleven inputs of the settling bench, whose
+residues end near both ends of the range and mid-range:
 
 =========== ======= ======= ======= ======= ===================
 Process     0 C,    0 C,    85 C,   85 C,   Worst error at 40 ns
@@ -618,12 +620,14 @@ Process     0 C,    0 C,    85 C,   85 C,   Worst error at 40 ns
 =========== ======= ======= ======= ======= ===================
 tt          0.91    0.15    0.67    0.03    0.91
 ss          (0.46)  0.57    (0.13)  0.29    0.57
-ff          0.11    (0.19)  0.04    0.26    0.26
+ff          0.11    (0.20)  0.04    0.26    0.26
 =========== ======= ======= ======= ======= ===================
 
 Figures in brackets are the locked corners ss_cold, ss_hot and ff_cold of the run above. The
-settling row of ``signoff/crossed.toml`` holds ff at 85 C and 1.9 V, where the residue near
-0.3 V crept before stage 1's second stage and bias NMOS were widened.
+nine others were run before stage 1's auto-zero NMOS was widened; in a scratch copy of the
+deck at tt, 85 C, 1.7 V a 1.0 um auto-zero NMOS moved the error at 40 ns by 0.003 mV. The settling row of
+``signoff/crossed.toml`` holds ff at 85 C and 1.9 V, where the residue near 0.3 V crept before
+stage 1's second stage and bias NMOS were widened. It reads 0.27 mV there in the run above.
 
 Power
 -----
@@ -650,9 +654,9 @@ At 85 C, in uV rms at the input:
 ========== ============ ============ ============ ============
 Corner     Amplifier    Sampling     Auto-zero    Total
 ========== ============ ============ ============ ============
-tt         187          111          157          269
-ss_hot     224          103          146          286
-ff_cold    153          120          170          259
+tt         186          111          157          268
+ss_hot     215          103          146          280
+ff_cold    155          120          170          259
 ========== ============ ============ ============ ============
 
 Linearity and spectra
@@ -669,15 +673,16 @@ mismatch):
 Corner     SNDR (dB)  SFDR (dB)  ENOB     Noise (uV) No dead    Agreement
                                                      zone read  (LSB)
 ========== ========== ========== ======== ========== ========== ==========
-tt         48.94      65.6       7.84     260        0          0
-ss_hot     49.08      65.2       7.86     274        1          0
-ss_cold    49.18      64.4       7.88     258        0          1
-ff_cold    49.07      66.6       7.86     250        0          1
+tt         47.41      58.9       7.58     260        0          0
+ss_hot     48.52      64.1       7.77     272        2          0
+ss_cold    49.44      66.3       7.92     258        0          1
+ff_cold    48.75      63.7       7.81     250        0          1
 ========== ========== ========== ======== ========== ========== ==========
 
 "No dead zone read" counts the stages whose dead-zone test saw no answer in the model's
-characterisation, which the model then takes without a dead zone. At ss_hot this is stage 6
-of the model's mismatch sample, as in the nominal stage deck (the stage_deadzone row).
+characterisation, which the model then takes without a dead zone. At ss_hot these are stages
+5 and 6 of the model's mismatch sample, whose loops still creep when the test starts; the
+nominal stage deck reads a dead zone in every stage there (the stage_deadzone row).
 
 DNL and INL come from a 65536-sample sine histogram of the model at each corner, with the
 code edges taken from the cumulative histogram and the INL against the straight line through
@@ -773,40 +778,40 @@ conversions. Its figures at each corner, with stage 1 extracted:
 Stage            tt         ss_hot     ss_cold    ff_cold
 ================ ========== ========== ========== ==========
 Gain error (%)
-1                -0.066     -0.048     -0.013     -0.230
-2                -0.176     -0.060     -0.056     -0.197
-3                -0.088     -0.092     -0.063     -0.269
-4                -0.180     -0.060     -0.051     -0.286
-5                -0.085     -0.076     -0.063     -0.313
-6                -0.205     -0.062     -0.073     -0.244
+1                -0.066     -0.059     -0.029     -0.233
+2                -0.176     -0.060     -0.057     -0.196
+3                -0.087     -0.095     -0.062     -0.278
+4                -0.178     -0.057     -0.051     -0.276
+5                -0.085     -0.091     -0.090     -0.269
+6                -0.136     -0.033     -0.077     -0.225
 Offset (mV)
-1                -4.27      -2.90      -1.84      -5.41
-2                +1.01      -1.83      +2.01      +2.79
-3                +2.37      +0.02      +6.53      +7.49
-4                +2.98      -1.11      +6.07      +7.48
-5                +2.39      -0.03      +6.54      +7.47
-6                +3.62      -0.32      +6.69      +7.61
+1                -1.54      -0.75      +0.22      -1.91
+2                +1.02      -1.83      +2.02      +2.79
+3                +2.37      +0.02      +6.53      +7.85
+4                +3.01      -1.09      +6.08      +7.61
+5                +2.38      +0.03      +6.49      +7.85
+6                +3.47      -0.58      +6.54      +7.56
 Rest point (mV)
-1                -1.44      -0.64      -1.07      -2.65
+1                -1.05      -0.51      -1.04      -2.69
 2                +1.40      -1.15      -1.06      -0.84
-3                -1.01      +0.55      -0.56      -0.64
-4                +2.10      -0.96      -0.89      -0.56
-5                -1.01      +0.56      -0.57      -0.64
-6                +2.13      none       -0.83      -0.61
+3                -1.05      +0.54      -0.56      -0.66
+4                +2.09      -0.96      -0.90      -0.59
+5                -1.06      +0.54      -0.58      -0.69
+6                +2.11      -0.84      -0.85      -0.70
 Dead zone (mV)
 1                0.24       0.30       0.41       0.45
-2                0.16       0.19       0.23       0.24
+2                0.16       0.19       0.24       0.24
 3                0.21       0.28       0.22       0.26
 4                0.21       0.30       0.22       0.26
-5                0.21       0.29       0.22       0.26
-6                0.23       none       0.34       0.25
+5                0.21       0.28       0.22       0.26
+6                0.23       0.54       0.34       0.24
 Rest current (uA)
-1                0.207      0.202      0.223      0.123
-2                0.124      0.083      0.141      0.115
+1                0.207      0.202      0.222      0.123
+2                0.124      0.084      0.141      0.115
 3                0.067      0.034      0.060      0.092
-4                0.067      0.033      0.060      0.092
-5                0.067      0.033      0.060      0.092
-6                0.055      0.017      0.039      0.090
+4                0.067      0.034      0.060      0.092
+5                0.067      0.034      0.060      0.091
+6                0.056      0.018      0.039      0.088
 ================ ========== ========== ========== ==========
 
 The offset is the stage's residue error at VCM, at its output. The rest point is the
@@ -817,9 +822,10 @@ no answer, because the loop still creeps when the test starts (see the note "Rin
 amplifier"). The fits of stages 5 and 6 hold fewer conversions, because the lowest levels
 leave the range by stage 5, and the residue error of a stage-3 build depends on its decision
 by 1 mV to 3 mV, so their gain errors lean on the decisions that their inputs happen to give.
-Stage 6 at tt is the case: its fit over all its conversions reads -0.205 %, while within the
-conversions of one decision its errors slope by -0.13 % to -0.17 %; in the run before stage
-1's second stage was widened, when its inputs fell elsewhere, the same stage read +0.100 %.
+Stage 6 at tt is the case. It reads -0.136 % here, but with a wider auto-zero NMOS in stage 1
+(1.0 um) its inputs moved so that two of its conversions left the range, and its fit read
+-0.487 %, while within the conversions of one decision its errors still sloped by about
+-0.18 % (attempts record).
 
 Extracted and schematic
 -----------------------

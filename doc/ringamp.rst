@@ -130,43 +130,41 @@ Known limits of this cut
 ------------------------
 
 The figures below come from the whole run ``signoff run signoff/thrush_ring.toml`` that
-``make test`` made on 2026-12-21 on commit 6995d8f, with stage 1 extracted, and from the
-crossed rows of the same run. Each miss stands in ``signoff/pending``.
+``.ci/run`` made on a fresh clone of commit 5a422d7 on 2026-12-21, with stage 1 extracted, and
+from the crossed rows of the same run. Each miss stands in ``signoff/pending``.
 
-The auto-zero stores the input inverter's trip point, not the whole amplifier's, so stage 1
-comes to rest 0.6 mV to 2.7 mV below the level at which it was auto-zeroed. The summing-node
-switches of stages 2 to 6 are four times wider than the minimum, so that the stage ahead
-settles into them quickly, and the charge they inject when they open puts the residues of
-stages 3 to 6 up to 7.6 mV high at ss_cold and ff_cold. Referred to the summing node, the
-stage offsets are 1.4 mV to 3.8 mV against the 0.5 mV of the error budget. Over the pipeline
-they add up to less than half an LSB at the four corners, where every staircase level, each
-at the centre of its code, reads its ideal code.
+The auto-zero stores the input inverter's trip point, not the whole amplifier's, so the
+amplifiers come to rest up to 2.7 mV from the level at which they were auto-zeroed. The
+summing-node switches of stages 2 to 6 are four times wider than the minimum, so that the
+stage ahead settles into them quickly, and the charge they inject when they open puts the
+residues of stages 3 to 6 up to 7.9 mV high at ss_cold and ff_cold. In stage 1 the 0.7 um
+auto-zero NMOS cancels part of the charge that the auto-zero PMOS leaves on g, and its residue
+sits between -1.9 mV and +0.2 mV. Referred to the summing node, the stage offsets are 0.9 mV
+to 3.9 mV against the 0.5 mV of the error budget. Over the pipeline they add up to less than
+half an LSB at tt, ss_hot and ff_cold, where every staircase level, each at the centre of its
+code, reads its ideal code. At ss_cold 11 of the 20 levels read one code high.
 
-The gain near balance is finite, so the stage gain error is 0.23 % to 0.31 % in every stage
-but stage 2 at ff_cold, against 0.2 %, and 0.01 % to 0.21 % at the other corners. The 0.205 %
-of stage 6 at tt comes from a fit over conversions whose decision moves the residue error by
-1 mV to 3 mV; within one decision its slope is 0.13 % to 0.17 %.
+The gain near balance is finite, so the stage gain error is 0.23 % to 0.28 % in every stage
+but stage 2 at ff_cold, against 0.2 %, and 0.03 % to 0.18 % at the other corners.
 
 Stage 1's rest current is 0.12 uA to 0.22 uA over the four corners, and the output stages of
-stages 2 to 6 rest at 17 nA to 0.14 uA. Settling is 0.09 mV to 0.46 mV 40 ns into
+stages 2 to 6 rest at 18 nA to 0.14 uA. Settling is 0.09 mV to 0.46 mV 40 ns into
 amplification at the four corners, for residues near both ends of the range and mid-range, and
 at most 0.58 mV over the five mismatch samples at ss_hot. At the nine other crossings of 1.7 V
 and 1.9 V with 0 C and 85 C at tt, ss and ff it is 0.03 mV to 0.91 mV (tt, 0 C, 1.7 V the
 largest), in the settling bench of ``signoff/crossed.toml`` run on 2026-12-21 on the tree of
-commit b4a92b7 with stage 1 extracted. At ss_hot the stage-6 loop, whose
-output stage rests at 17 nA, still creeps when the dead-zone test starts, so the stage deck
-gives no dead zone for it there. At ss_cold the residue still moves at the sampling instant,
-so the conversion after an input beyond the range differs by 0.67 mV from one after an input
-inside it.
-
-Where the loop answers, the dead zone is 0.16 mV to 0.45 mV at the summing node. Under
-mismatch at ss_cold the ringing of the five samples is 0.21 mV to 0.89 mV.
+commit b4a92b7 with stage 1 extracted, before its auto-zero NMOS was widened. The dead zone is
+0.16 mV to 0.54 mV at the summing node in every stage at the four corners, and a conversion
+after an input beyond the range differs by at most 0.44 mV from one after an input inside it.
+Under mismatch at ss_cold the ringing of the five samples is 0.46 mV to 0.94 mV.
 
 Off the locked corners the rest point and the dead zone follow the balance of NMOS and PMOS.
 At fs, 85 C and 1.7 V the second stage's slow PMOS raises vcn late: in the crossed run of the
-same ``make test`` the stage gain error is 1.54 %, the ringing of stage 6 1.45 mV (a tail, not
+same ``.ci/run`` the stage gain error is 1.53 %, the ringing of stage 6 1.45 mV (a tail, not
 an oscillation) and the staircase 3 LSB, while stage-1 settling is 0.10 mV. At ff, 85 C, 1.7 V
-the staircase reads 2 LSB with a gain error of 0.71 %. At sf, 0 C, 1.7 V, where stage 1's
-output stage rests with the least current, its pull-up to 1.5 V reads 8.2 mV at 40 ns. Every
+the staircase reads 1 LSB with a gain error of 0.76 %, but every level 0.05 LSB above its code
+edge reads two codes low. At sf, 0 C, 1.7 V, where stage 1's output stage rests with the
+least current, its pull-up to 1.5 V reads 8.3 mV at 40 ns, and every staircase level reads two
+codes high. Every
 attempt that moved these figures, and the three changes of the bias that were built against
 them, are in the attempts record.

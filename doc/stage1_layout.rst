@@ -258,8 +258,8 @@ typical corner with:
 ``signoff/stage1.toml`` also runs the extracted stage 1 with its neighbours as schematics
 (``benches/stage1_settling.sp``): phases from clock_gen, thresholds from the ladder, and
 stage 2 as its load, at the four locked corners. In the whole run of that configuration made
-by ``make test`` on 2026-12-21 on commit 6995d8f its residue error 40 ns into amplification
-was 0.09 mV at tt, 0.13 mV at ss_hot, 0.46 mV at ss_cold and 0.19 mV at ff_cold, against
+by ``.ci/run`` on a fresh clone of commit 5a422d7 on 2026-12-21 its residue error 40 ns into amplification
+was 0.09 mV at tt, 0.13 mV at ss_hot, 0.46 mV at ss_cold and 0.20 mV at ff_cold, against
 1.2 mV, over inputs whose residues end near both ends of the range and mid-range. The extracted figures of the whole converter stand in the datasheet.
 
 ======================================  =========================================

@@ -21,11 +21,10 @@ redundant stage codes. Every analog block is hand-written SPICE on the kit's 1.8
 
 ## Results
 
-The table below is from the whole run `signoff run signoff/thrush_ring.toml` that `make test`
-made on 2026-12-21 on commit 6995d8f, whose circuits and benches are those of this commit. That
-run ended SIGNOFF FAIL on one item only: the pending row of stability_mismatch, which the run
-met, was still listed, and it is removed since; every other miss is in `signoff/pending`. It
-was printed by `scripts/results_table.py --config signoff/thrush_ring.toml --run build/signoff/thrush_ring`.
+The table below is from the whole run `signoff run signoff/thrush_ring.toml` that `.ci/run`
+made on a fresh clone of commit 5a422d7 on 2026-12-21, whose circuits and benches are those of
+this commit. That run ended SIGNOFF OPEN, with every miss in `signoff/pending`. It was printed
+by `scripts/results_table.py --config signoff/thrush_ring.toml --run build/signoff/thrush_ring`.
 A figure marked x comes from a bench that holds the extracted stage 1, with stages 2 to 6 and
 the other blocks from their schematics, and one marked s from the schematics alone. m marks
 the real-number model (characterised on the same circuit), x+m the transistor staircase
@@ -37,30 +36,30 @@ OpenROAD flow. Rows in bold miss their limit or have no figure, and each stands 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
 |---|---|---|---|---|---|---|
 | staircase_typical | at most 1 LSB | 0 x |  |  |  |  |
-| staircase | at most 1 LSB | 0 x | 0 x | 0 x | 0 x |  |
+| staircase | at most 1 LSB | 0 x | 0 x | 1 x | 0 x |  |
 | staircase_10msps | at most 1 LSB | 0 x (fclk=1e+07) |  |  |  |  |
-| staircase_mismatch | at most 1 LSB |  |  |  |  | 0 x to 1 x, 3 at ss_hot |
+| staircase_mismatch | at most 1 LSB |  |  |  |  | 0 x to 0 x, 3 at ss_hot |
 | power | at most 2.2 mW | 1.09 x |  |  |  |  |
-| settling | at most 1.2 mV | 0.0925 x | 0.134 x | 0.46 x | 0.186 x |  |
-| settling_mismatch | at most 1.2 mV |  |  |  |  | 0.0513 x to 0.582 x, 5 at ss_hot |
-| noise | at most 350 uV | 269 x (temp=85) | 286 x (temp=85) |  | 259 x (temp=85) |  |
+| settling | at most 1.2 mV | 0.0924 x | 0.134 x | 0.457 x | 0.198 x |  |
+| settling_mismatch | at most 1.2 mV |  |  |  |  | 0.0514 x to 0.577 x, 5 at ss_hot |
+| noise | at most 350 uV | 268 x (temp=85) | 280 x (temp=85) |  | 259 x (temp=85) |  |
 | comparator_offset | at most 20 mV | 8.41 s (sigma of 30 samples) |  |  |  |  |
-| stability | at most 1 mV | 0.146 x | 0.269 x | 0.323 x | 0.0777 x |  |
-| stability_mismatch | at most 1 mV |  |  |  |  | 0.214 x to 0.886 x, 5 at ss_cold |
+| stability | at most 1 mV | 0.146 x | 0.266 x | 0.323 x | 0.0777 x |  |
+| stability_mismatch | at most 1 mV |  |  |  |  | 0.457 x to 0.936 x, 5 at ss_cold |
 | startup | at most 8 cycles | 5 x | 5 x | 5 x | 5 x |  |
-| model_sndr | at least 46 dB | 48.9 m | 49.1 m | 49.2 m | 49.1 m |  |
+| model_sndr | at least 46 dB | 47.4 m | 48.5 m | 49.4 m | 48.8 m |  |
 | model_agreement | at most 1 LSB | 0 x+m | 0 x+m | 1 x+m | 1 x+m |  |
 | logic_bench | at most 0 failures | 0 r |  |  |  |  |
 | logic_reset | at most 0 outputs | 0 r |  |  |  |  |
 | flow_setup_slack | at least 0 ns | 28.5 f |  |  |  |  |
 | flow_hold_slack | at least 0 ns | 0.201 f |  |  |  |  |
 | flow_violations | at most 0 violations | 0 f |  |  |  |  |
-| residue_spread | at most 4 mV | 1.75 x | 0.552 x | 0.794 x | 2.87 x |  |
-| **stage_gain_error** | at most 0.2 % | 0.205 x | 0.0924 x | 0.0733 x | 0.313 x |  |
-| **stage_offset** | at most 0.5 mV | 2.14 x | 1.45 x | 3.35 x | 3.8 x |  |
-| **stage_deadzone** | at most 1 mV | 0.239 x | no value | 0.406 x | 0.452 x |  |
-| **stage_recovery** | at most 0.5 mV | 0.136 x | 0.191 x | 0.67 x | 0.417 x |  |
-| noise_amplifier_share | at least 10 uV | 187 x (temp=85) | 224 x (temp=85) |  | 153 x (temp=85) |  |
+| residue_spread | at most 4 mV | 1.75 x | 0.68 x | 0.457 x | 2.87 x |  |
+| **stage_gain_error** | at most 0.2 % | 0.178 x | 0.0951 x | 0.0895 x | 0.278 x |  |
+| **stage_offset** | at most 0.5 mV | 1.74 x | 0.913 x | 3.27 x | 3.93 x |  |
+| stage_deadzone | at most 1 mV | 0.239 x | 0.543 x | 0.407 x | 0.453 x |  |
+| stage_recovery | at most 0.5 mV | 0.14 x | 0.163 x | 0.343 x | 0.442 x |  |
+| noise_amplifier_share | at least 10 uV | 186 x (temp=85) | 215 x (temp=85) |  | 155 x (temp=85) |  |
 | clock_gap | 1.5 to 4 ns | 2.25 s | 3.07 s | 3 s | 1.73 s |  |
 | clock_early_lead_min | at least 1 ns | 1.56 s | 2.17 s | 2.04 s | 1.16 s |  |
 | clock_early_lead_max | at most 2.5 ns | 1.56 s | 2.17 s | 2.04 s | 1.16 s |  |
@@ -72,49 +71,52 @@ OpenROAD flow. Rows in bold miss their limit or have no figure, and each stands 
 | ladder_current | at most 5 uA | 3.49 s | 3.02 s | 3.16 s | 4.08 s |  |
 
 Corners: tt is 1.8 V and 27 C, ss_hot 1.7 V and 85 C, ss_cold 1.7 V and 0 C, ff_cold 1.9 V
-and 0 C. The noise rows run at 85 C at each of their corners. At the four corners every
-staircase level, each at the centre of its code, reads its ideal code. The settling bench's
-inputs leave residues near both ends of the range and mid-range (0.9 V to 1.02 V). The
-converter's input-referred offset comes from the rest point of the ring amplifiers and the
-charge of the summing-node switches (row stage_offset). The stage gain error at tt misses by
-0.005 % in stage 6, whose fit leans on the decisions of its inputs (see `signoff/pending`).
-Power at 5 MS/s is 1.09 mW at tt, 0.70 mW at ss_hot, 0.37 mW at ss_cold and 2.04 mW at
-ff_cold, from the same staircase runs. The model's SNDR is 48.9 dB to 49.2 dB near Nyquist, and the correction logic meets timing at
+and 0 C. The noise rows run at 85 C at each of their corners. At tt, ss_hot and ff_cold every
+staircase level, each at the centre of its code, reads its ideal code, and at ss_cold 11 of
+the 20 read one code high. The settling bench's inputs leave residues near both ends of the
+range and mid-range (0.9 V to 1.02 V). The converter's input-referred offset comes from the
+rest point of the ring amplifiers and the charge of the summing-node and auto-zero switches
+(row stage_offset). The stage gain error misses only at ff_cold (0.278 %). Power at 5 MS/s is
+1.09 mW at tt, 0.70 mW at ss_hot, 0.37 mW at ss_cold and 2.04 mW at ff_cold, from the same
+staircase runs. The model's SNDR is 47.4 dB to 49.4 dB near Nyquist, and the correction logic meets timing at
 10 MHz with 0.20 ns of hold slack, in 2071 um2.
 
-`signoff run signoff/stage1.toml` in the same `make test` ended SIGNOFF PASS. DRC and LVS of
+`signoff run signoff/stage1.toml` in the same `.ci/run` ended SIGNOFF PASS. DRC and LVS of
 the drawn stage 1 are clean, its planted layout fault is caught, and its one row runs the
 extracted stage 1 with its neighbours as schematics: phases from clock_gen, thresholds from
 the ladder, and stage 2 as its load.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Samples |
 |---|---|---|---|---|---|---|
-| settling | at most 1.2 mV | 0.0925 x | 0.134 x | 0.46 x | 0.186 x |  |
+| settling | at most 1.2 mV | 0.0924 x | 0.134 x | 0.457 x | 0.198 x |  |
 
-`signoff run signoff/crossed.toml` in the same `make test` ended SIGNOFF OPEN. Its rows hold
-the worst of the crossed corners in the record; settling at fs, 85 C, 1.7 V is met since stage
-1's second stage was widened, and every other figure there is missed. The record "Crossed corners" holds every
+`signoff run signoff/crossed.toml` in the same `.ci/run` ended SIGNOFF OPEN. Its rows hold
+the worst of the crossed corners in the record and the crossings where later runs missed.
+Settling is met at fs, 85 C, 1.7 V and at ff, 85 C, 1.9 V, the staircase at ff, 85 C, 1.7 V,
+and the code-edge staircase (levels 0.05 LSB above their code edges) at tt, 85 C, 1.7 V;
+every other figure there is missed. The record "Crossed corners" holds every
 short bench at the fourteen crossings of 2026-12-20. It was made with the earlier stage deck
 (stages 1, 2, 3 and a stage-6 build), the default solver and the 0.42 um summing-node
 switches, and has not been made again:
 
-| Row | Limit | ss_cold_high | ff_hot_low | ff_hot_high | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high | sf_hot_low | sf_cold_high | sf_cold_low | sf_hot_high | fs_hot_low | fs_cold_high | fs_cold_low | fs_hot_high | Samples |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| **staircase** | at most 1 LSB |  | 2 x |  |  |  |  |  |  |  |  |  | 3 x |  |  |  |  |
-| **settling** | at most 1.2 mV |  |  |  |  |  |  |  |  |  | 8.24 x |  | 0.0979 x |  |  |  |  |
-| **residue_spread** | at most 4 mV |  | 7.02 x |  |  |  |  |  |  |  |  |  | 7.44 x |  |  |  |  |
-| **stability** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  | 1.45 x |  |  |  |  |
-| **stage_gain_error** | at most 0.2 % |  | 0.706 x |  |  |  |  |  |  |  |  |  | 1.54 x |  |  |  |  |
-| **stage_recovery** | at most 0.5 mV |  | 7.53 x |  |  |  |  |  |  |  |  |  | 16.1 x |  |  |  |  |
-| **stage_offset** | at most 0.5 mV |  | 4.85 x |  |  |  |  |  |  |  |  |  | 9.9 x |  |  |  |  |
-| **stage_deadzone** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  | no value |  |  |  |  |
+| Row | Limit | ss_cold_high | ff_hot_low | ff_hot_high | ss_hot_high | ff_cold_low | tt_cold_low | tt_cold_high | tt_hot_low | tt_hot_high | tt_rc_high | tt_rc_low | ss_rc_low | ff_rc_high | sf_hot_low | sf_cold_high | sf_cold_low | sf_hot_high | fs_hot_low | fs_cold_high | fs_cold_low | fs_hot_high | Samples |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| **staircase** | at most 1 LSB |  | 1 x |  |  |  |  |  |  |  |  |  |  |  |  |  | 2 x |  | 3 x |  |  |  |  |
+| **staircase_edges** | at most 1 LSB |  | 2 x |  |  |  |  |  | 1 x |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| **settling** | at most 1.2 mV |  |  | 0.268 x |  |  |  |  |  |  |  |  |  |  |  |  | 8.31 x |  | 0.0979 x |  |  |  |  |
+| **residue_spread** | at most 4 mV |  | 7.04 x |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 7.49 x |  |  |  |  |
+| **stability** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.45 x |  |  |  |  |
+| **stage_gain_error** | at most 0.2 % |  | 0.763 x |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.53 x |  |  |  |  |
+| **stage_recovery** | at most 0.5 mV |  | 6.37 x |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 16 x |  |  |  |  |
+| **stage_offset** | at most 0.5 mV |  | 4.82 x |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | 9.93 x |  |  |  |  |
+| **stage_deadzone** | at most 1 mV |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | no value |  |  |  |  |
 
 The crossings in the record are ss at 0 C and 1.9 V (ss_cold_high), ff at 85 C and 1.7 V (ff_hot_low), ff
 at 85 C and 1.9 V (ff_hot_high), tt with passives high and low, ss and ff with their passives at the opposite extreme, and sf and
 fs at both temperature and supply extremes. `signoff/crossed.toml` also lists ss at 85 C and
 1.9 V, ff at 0 C and 1.7 V and tt at the four crossings of 1.7 V and 1.9 V with 0 C and 85 C,
-which the record does not hold; the settling bench alone was run there (datasheet, section
-"Settling over supply and temperature"). The datasheet sets the extracted figures beside
+which the record does not hold; the settling bench and the code-edge staircase alone were run
+there (datasheet, section "Settling over supply and temperature", and the attempts record). The datasheet sets the extracted figures beside
 the schematic ones and gives each row's least, typical and largest figure.
 
 ## Tools
