@@ -57,8 +57,8 @@ parameter is missing, unknown or given twice.
 ================================ ==============================================================
 Name                             Meaning
 ================================ ==============================================================
-vdd, vrefp, vcm, vrefn           supply and references as the stages saw them (means over the
-                                 stage deck's run)
+vdd, vrefp, vcm, vrefn           supply and references as the stages saw them (means of their
+                                 values at the instants the residues were sampled)
 noise_rms                        input-referred noise of stage 1 from the noise deck
 stageN_gain_error                e of stage N
 stageN_cap_mismatch              m of stage N
@@ -75,7 +75,11 @@ Characterisation
 ----------------
 
 ``model/characterise.py`` runs three decks at the corner through the models and cells that
-signoff supplies, each in its own folder:
+signoff supplies, each in its own folder. Each deck runs at the corner's supply: a
+``.param vdd`` with the corner's value follows the bench's own lines, because ngspice keeps
+the later of two definitions. The characterisation stops with an error when the supply of a
+composed deck, or the supply that the stage deck's record shows at its sampling instants,
+differs from the corner's by more than 0.5 %.
 
 - the stage deck (``benches/stage.sp``), which converts its levels through all six stages.
   The characterisation stops it after the ninth conversion, the quiet repeat of the

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import noise_figures  # noqa: E402
-from settling_figures import logic_threshold  # noqa: E402
+from settling_figures import logic_threshold, read  # noqa: E402
 from stage_figures import (NOISE_GAIN, QUIET, RANGE, SIGNALS, STAGES, TEST, conversions,  # noqa: E402
                            dead_zone, solve)
 from staircase_codes import InputError, read_wrdata  # noqa: E402
@@ -29,6 +29,11 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 STOP = re.compile(r"tstop=\{[0-9.]+\*tclk\}")
+PARAM_VDD = re.compile(r"^\s*\.param\b.*?\bvdd\s*=\s*\{?([^\s}]+)", re.I)
+CONTROL = re.compile(r"^\s*\.control\b", re.I)
+
+# A deck's supply may differ from the corner's by this share at most
+SUPPLY_TOLERANCE = 0.005
 
 # The stage deck's conversions up to the quiet repeat of the dead-zone test are enough, and
 # stage 6 has amplified the last of them 3 periods after it was sampled
@@ -54,6 +59,44 @@ def header(seed):
             raise InputError(f"the header holds '{old.strip()}' {text.count(old)} times, once needed")
         text = text.replace(old, new)
     return text
+
+
+def corner_supply():
+    """The corner's supply in volts, as signoff gives it."""
+    text = environment("SIGNOFF_VDD")
+    try:
+        supply = float(text)
+    except ValueError:
+        raise InputError(f"SIGNOFF_VDD is '{text}', not a number") from None
+    if not supply > 0:
+        raise InputError(f"SIGNOFF_VDD is {text}, not a positive supply")
+    return supply
+
+
+def check_supply(what, supply, corner):
+    """Refuse a supply more than SUPPLY_TOLERANCE away from the corner's."""
+    if abs(supply - corner) > SUPPLY_TOLERANCE * corner:
+        raise InputError(f"{what} is {supply:.4g} V, but the corner's supply is {corner:.4g} V")
+
+
+def deck_supply(text):
+    """The supply that ngspice takes from a deck: the last .param vdd outside .control."""
+    found, control = None, False
+    for line in text.splitlines():
+        if CONTROL.match(line):
+            control = True
+        elif re.match(r"^\s*\.endc\b", line, re.I):
+            control = False
+        elif not control:
+            match = PARAM_VDD.match(line)
+            if match:
+                found = match.group(1)
+    if found is None:
+        raise InputError("the deck sets no .param vdd")
+    try:
+        return float(found)
+    except ValueError:
+        raise InputError(f"the deck sets vdd to '{found}', not a number") from None
 
 
 def subckts(path):
@@ -91,15 +134,24 @@ def deck(bench, seed, folder, stop=None):
     """A bench deck ready to run at the corner: title, models, cells, then the bench, ending
     after stop clock periods when given."""
     netlist = environment("SIGNOFF_NETLIST")
+    supply = corner_supply()
     lines = flatten(os.path.join(ROOT, bench), subckts(netlist))
     if stop is not None:
         found = [index for index, line in enumerate(lines) if STOP.search(line)]
         if len(found) != 1:
             raise InputError(f"{bench} sets tstop in {len(found)} lines, one needed")
         lines[found[0]] = STOP.sub(f"tstop={{{stop}*tclk}}", lines[found[0]])
+
+    # Set the corner's supply after the bench's own, because ngspice keeps the later one
+    control = [index for index, line in enumerate(lines) if CONTROL.match(line)]
+    at = control[0] if control else len(lines)
+    lines[at:at] = ["* corner's supply", f".param vdd={supply:g}"]
+
     with open(os.path.join(folder, "header.spice"), "w") as handle:
         handle.write(header(seed))
-    return "\n".join([lines[0], ".include header.spice", f".include {netlist}"] + lines[1:]) + "\n"
+    text = "\n".join([lines[0], ".include header.spice", f".include {netlist}"] + lines[1:]) + "\n"
+    check_supply(f"the supply of the {bench} deck", deck_supply(text), supply)
+    return text
 
 
 def simulate(bench, folder, seed=None, stop=None):
@@ -154,18 +206,19 @@ def fit_stage(name, results, deadzone):
     return gain_error, mismatch, c
 
 
-def stage_parameters(path):
+def stage_parameters(path, supply):
     """Gain error, capacitor mismatch, rest point, injection and dead zone of each stage
-    from a run of the stage deck."""
+    from a run of the stage deck, whose supply must be the corner's."""
     data = read_wrdata(path, SIGNALS)
     threshold = logic_threshold(data)
     names = [stage[0] for stage in STAGES]
     if names != STAGE_NAMES:
         raise InputError(f"the stage deck reads {', '.join(names)}, not stages 1 to 6")
-    parameters, notes = {}, []
+    parameters, notes, instants = {}, [], []
     for stage in STAGES:
         name = stage[0]
         results = conversions(data, threshold, stage, range(2, QUIET + 1))
+        instants += [result["stop"] for result in results.values()]
 
         # Dead zone and rest point from the charge ramp and its quiet repeat
         try:
@@ -182,9 +235,10 @@ def stage_parameters(path):
         print(f"characterise: {name} rest point {1000 * rest:.4f} mV, dead zone "
               f"{1000 * deadzone:.4f} mV")
 
-    # References and supply as the stages saw them
+    # Read references and supply at the instants the residues were sampled
     for name in ("vdd", "vrefp", "vcm", "vrefn"):
-        parameters[name] = sum(data[name]) / len(data[name])
+        parameters[name] = sum(read(data, name, moment) for moment in instants) / len(instants)
+    check_supply("the stage deck's supply", parameters["vdd"], supply)
     return parameters, notes
 
 
@@ -227,7 +281,8 @@ def characterise(folder, seed):
     """Run the stage, comparator offsets and noise decks at the corner and return the
     model's parameters and the notes on what could not be read."""
     simulate("benches/stage.sp", os.path.join(folder, "stage"), seed, STAGE_STOP)
-    parameters, notes = stage_parameters(os.path.join(folder, "stage", "stage.txt"))
+    parameters, notes = stage_parameters(os.path.join(folder, "stage", "stage.txt"),
+                                         corner_supply())
 
     log = simulate("benches/comparator_offsets.sp", os.path.join(folder, "comparators"), seed)
     parameters.update(comparator_offsets(log))
