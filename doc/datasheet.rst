@@ -602,8 +602,9 @@ auto-zero switches inject when they open (row stage_offset). The staircase row a
 and is met at every locked corner and in each of the three mismatch samples.
 
 The model follows the transistors within one code. On the 20 staircase levels its codes are
-the transistors' at tt and ss_hot, and one lower at 11 levels at ss_cold and at 3 at ff_cold
-(row model_agreement).
+the transistors' at tt and ss_hot, and differ by one code at 11 levels at ss_cold (five
+higher, six lower) and at 2 at ff_cold (both higher) (row model_agreement, run as in the
+section "Linearity and spectra").
 
 Settling over supply and temperature
 ------------------------------------
@@ -666,37 +667,37 @@ DNL, INL and the SNDR sweeps come from the model, with parameters characterised 
 corner. The model bench (row model_sndr) converts a coherent 1024-point sine at 2.495 MHz,
 0.5 dB below full scale, on a mismatch sample drawn from seed 1.
 
-At each corner, in the same run (model bench with mismatch from seed 1; agreement without
-mismatch):
+The model bench and the agreement bench characterise the blocks at the corner's own supply
+and temperature. At each corner (``make linearity`` of 2026-12-21 on commit 7ed9706 for the
+model bench with mismatch from seed 1, and ``signoff sim signoff/thrush_ring.toml agreement``
+on the same commit, without mismatch):
 
 ========== ========== ========== ======== ========== ========== ==========
 Corner     SNDR (dB)  SFDR (dB)  ENOB     Noise (uV) No dead    Agreement
                                                      zone read  (LSB)
 ========== ========== ========== ======== ========== ========== ==========
-tt         47.41      58.9       7.58     260        0          0
-ss_hot     48.52      64.1       7.77     272        2          0
-ss_cold    49.44      66.3       7.92     258        0          1
-ff_cold    48.75      63.7       7.81     250        0          1
+tt         47.37      59.7       7.58     260        0          0
+ss_hot     48.35      62.9       7.74     280        1          0
+ss_cold    47.81      60.5       7.65     269        0          1
+ff_cold    48.56      62.6       7.77     241        0          1
 ========== ========== ========== ======== ========== ========== ==========
 
 "No dead zone read" counts the stages whose dead-zone test saw no answer in the model's
-characterisation, which the model then takes without a dead zone. At ss_hot these are stages
-5 and 6 of the model's mismatch sample, whose loops still creep when the test starts; the
-nominal stage deck reads a dead zone in every stage there (the stage_deadzone row).
+characterisation, which the model then takes without a dead zone. At ss_hot this is stage 5
+of the model's mismatch sample, whose loop still creeps when the test starts; the nominal
+stage deck reads a dead zone in every stage there (the stage_deadzone row).
 
 DNL and INL come from a 65536-sample sine histogram of the model at each corner, with the
 code edges taken from the cumulative histogram and the INL against the straight line through
-the first and last inner code. They were made by ``make linearity`` on 2026-12-20 on commit
-7816978, with the 0.42 um summing-node switches in stages 2 to 6 and the narrower second stage
-in stage 1, and have not been made again since either change:
+the first and last inner code. They come from the same ``make linearity``:
 
 ========== ============ ============ ============ ============
 Corner     DNL min      DNL max      INL min      INL max
 ========== ============ ============ ============ ============
-tt               -0.267       +0.127       -0.204       +0.210
-ss_hot           -0.141       +0.120       -0.074       +0.115
-ss_cold          -0.284       +0.192       -0.147       +0.172
-ff_cold          -0.385       +0.142       -0.301       +0.325
+tt               -0.581       +0.399       -0.642       +0.388
+ss_hot           -0.466       +0.269       -0.458       +0.221
+ss_cold          -0.397       +0.427       -0.534       +0.374
+ff_cold          -0.414       +0.217       -0.334       +0.295
 ========== ============ ============ ============ ============
 
 The SNDR stays within 0.3 dB of its value at 2.495 MHz from 15 kHz up, because the model has

@@ -370,3 +370,8 @@ Faults found in the finished design
      - Minor
      - Stage 1's auto-zero NMOS 0.7 um; stage-1 offset -4.3 to -1.5 mV at tt. Missed still at ff, 85 C, 1.7 V.
      - Row staircase_edges in crossed.toml
+   * - G4
+     - The model's block decks ran at 1.8 V at every corner: the bench's own .param vdd came after the corner's.
+     - Serious
+     - Corner's supply set after the bench's lines, checked within 0.5 %; references read at sampling instants.
+     - Supply tests of the characterisation
