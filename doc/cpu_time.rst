@@ -39,6 +39,11 @@ OPEN with every failing item in ``signoff/pending``, and the planted faults caug
 added staircases cost about 12 CPU-minutes. It is still far over the 150 CPU-minutes that CI
 must come under.
 
+``.ci/run`` on a fresh clone of commit f0b6253, whose model and agreement benches run each
+composed deck at the corner's supply, ended with exit status 0 in 32.0 minutes of wall time
+and 211 CPU-minutes (user 208.7, system 1.9), with the same verdicts, the planted faults
+caught, and every figure but the model's the same as in the run of 5a422d7.
+
 The ``make test`` of 2026-12-21 on commit 11a0333 took 61.3 minutes of wall time and 355
 CPU-minutes (user 352.8, system 2.3, from ``/usr/bin/time``). For its last 16 minutes, while
 the converter's planted faults ran, a clean-clone ``.ci/run`` shared the machine with it. That

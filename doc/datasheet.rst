@@ -12,7 +12,7 @@ of the whole converter, characterised from the circuit at each corner, is delive
 simulations.
 
 Unless a line says otherwise, every figure here comes from the whole run ``signoff run
-signoff/thrush_ring.toml`` that ``.ci/run`` made on a fresh clone of commit 5a422d7 on
+signoff/thrush_ring.toml`` that ``.ci/run`` made on a fresh clone of commit f0b6253 on
 2026-12-21, whose circuits and benches are those described here. It ended SIGNOFF OPEN, with
 every miss listed in ``signoff/pending``. In that run every bench that holds stage 1 simulates its extracted
 layout (wiring capacitance from Magic), with stages 2 to 6 and the other blocks from their
@@ -214,7 +214,7 @@ Rows in bold miss their limit somewhere or have no figure, and each stands in
      - at least 46 dB
      - 47.4
      - 47.4
-     - 49.4
+     - 48.6
      - m
    * - model_agreement
      - at most 1 LSB
@@ -442,9 +442,9 @@ Each row at each corner, in the same run:
    * - model_sndr
      - at least 46 dB
      - 47.4 m
-     - 48.5 m
-     - 49.4 m
-     - 48.8 m
+     - 48.3 m
+     - 47.8 m
+     - 48.6 m
      -
    * - model_agreement
      - at most 1 LSB
@@ -603,8 +603,7 @@ and is met at every locked corner and in each of the three mismatch samples.
 
 The model follows the transistors within one code. On the 20 staircase levels its codes are
 the transistors' at tt and ss_hot, and differ by one code at 11 levels at ss_cold (five
-higher, six lower) and at 2 at ff_cold (both higher) (row model_agreement, run as in the
-section "Linearity and spectra").
+higher, six lower) and at 2 at ff_cold (both higher) (row model_agreement).
 
 Settling over supply and temperature
 ------------------------------------
@@ -668,9 +667,9 @@ corner. The model bench (row model_sndr) converts a coherent 1024-point sine at 
 0.5 dB below full scale, on a mismatch sample drawn from seed 1.
 
 The model bench and the agreement bench characterise the blocks at the corner's own supply
-and temperature. At each corner (``make linearity`` of 2026-12-21 on commit 7ed9706 for the
-model bench with mismatch from seed 1, and ``signoff sim signoff/thrush_ring.toml agreement``
-on the same commit, without mismatch):
+and temperature. At each corner, in the run above (the model bench with mismatch from seed 1,
+the agreement bench without mismatch; ``make linearity`` of 2026-12-21 on commit 7ed9706 gave
+the same model figures):
 
 ========== ========== ========== ======== ========== ========== ==========
 Corner     SNDR (dB)  SFDR (dB)  ENOB     Noise (uV) No dead    Agreement

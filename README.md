@@ -22,7 +22,7 @@ redundant stage codes. Every analog block is hand-written SPICE on the kit's 1.8
 ## Results
 
 The table below is from the whole run `signoff run signoff/thrush_ring.toml` that `.ci/run`
-made on a fresh clone of commit 5a422d7 on 2026-12-21, whose circuits and benches are those of
+made on a fresh clone of commit f0b6253 on 2026-12-21, whose circuits and benches are those of
 this commit. That run ended SIGNOFF OPEN, with every miss in `signoff/pending`. It was printed
 by `scripts/results_table.py --config signoff/thrush_ring.toml --run build/signoff/thrush_ring`.
 A figure marked x comes from a bench that holds the extracted stage 1, with stages 2 to 6 and
@@ -47,7 +47,7 @@ OpenROAD flow. Rows in bold miss their limit or have no figure, and each stands 
 | stability | at most 1 mV | 0.146 x | 0.266 x | 0.323 x | 0.0777 x |  |
 | stability_mismatch | at most 1 mV |  |  |  |  | 0.457 x to 0.936 x, 5 at ss_cold |
 | startup | at most 8 cycles | 5 x | 5 x | 5 x | 5 x |  |
-| model_sndr | at least 46 dB | 47.4 m | 48.5 m | 49.4 m | 48.8 m |  |
+| model_sndr | at least 46 dB | 47.4 m | 48.3 m | 47.8 m | 48.6 m |  |
 | model_agreement | at most 1 LSB | 0 x+m | 0 x+m | 1 x+m | 1 x+m |  |
 | logic_bench | at most 0 failures | 0 r |  |  |  |  |
 | logic_reset | at most 0 outputs | 0 r |  |  |  |  |
@@ -78,7 +78,7 @@ range and mid-range (0.9 V to 1.02 V). The converter's input-referred offset com
 rest point of the ring amplifiers and the charge of the summing-node and auto-zero switches
 (row stage_offset). The stage gain error misses only at ff_cold (0.278 %). Power at 5 MS/s is
 1.09 mW at tt, 0.70 mW at ss_hot, 0.37 mW at ss_cold and 2.04 mW at ff_cold, from the same
-staircase runs. The model's SNDR is 47.4 dB to 49.4 dB near Nyquist, and the correction logic meets timing at
+staircase runs. The model's SNDR is 47.4 dB to 48.6 dB near Nyquist, and the correction logic meets timing at
 10 MHz with 0.20 ns of hold slack, in 2071 um2.
 
 `signoff run signoff/stage1.toml` in the same `.ci/run` ended SIGNOFF PASS. DRC and LVS of
