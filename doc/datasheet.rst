@@ -599,7 +599,11 @@ code, reads its ideal code, and so does every level of the three mismatch sample
 At ss_cold 11 of the 20 levels read one code high. The converter's offset comes from the rest
 point of the ring amplifiers and from the charge that the summing-node switches and the
 auto-zero switches inject when they open (row stage_offset). The staircase row allows 1 LSB
-and is met at every locked corner and in each of the three mismatch samples.
+and is met at every locked corner and in each of the three mismatch samples. At 85 C and 1.7 V
+it is missed at fs with 3 LSB, and at ff, where every code-centre level reads within one code,
+a level just above a code edge reads two codes low (2 LSB). At sf, 0 C, 1.7 V every level
+reads two codes high (2 LSB). These misses stand in ``signoff/pending``. At tt, 85 C, 1.7 V a
+level just above a code edge reads one code low, within the row.
 
 The model follows the transistors within one code. On the 20 staircase levels its codes are
 the transistors' at tt and ss_hot, and differ by one code at 11 levels at ss_cold (five
@@ -608,8 +612,11 @@ higher, six lower) and at 2 at ff_cold (both higher) (row model_agreement).
 Settling over supply and temperature
 ------------------------------------
 
-The settling row holds at every crossing of 1.7 V and 1.9 V with 0 C and 85 C at tt, ss and
-ff. Three of those crossings are locked corners (table above). The other nine were run with
+The settling figures in the tables above hold for the eleven inputs of the settling bench,
+whose residues end near both ends of the range (0.30 V and 1.50 V) and mid-range (0.90 V to
+1.02 V). With those inputs the settling row holds at every crossing of 1.7 V and 1.9 V with 0 C
+and 85 C at tt, ss and ff, and misses at sf, 0 C, 1.7 V, where the pull-up to 1.5 V reads
+8.3 mV at 40 ns (``signoff/pending``). Three of those crossings are locked corners (table above). The other nine were run with
 ``signoff sim signoff/crossed.toml settling --corner NAME --samples 0`` on 2026-12-21 on the
 tree of commit b4a92b7, stage 1 extracted, over the eleven inputs of the settling bench, whose
 residues end near both ends of the range and mid-range:

@@ -375,3 +375,8 @@ Faults found in the finished design
      - Serious
      - Corner's supply set after the bench's lines, checked within 0.5 %; references read at sampling instants.
      - Supply tests of the characterisation
+   * - G5
+     - Documents said the staircase and settling rows held at every corner without saying for which levels and inputs, and left out the 85 C, 1.7 V misses.
+     - Minor
+     - Each sentence names the code-centre levels or the settling inputs, and the crossings that miss.
+     - Datasheet, README

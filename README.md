@@ -73,8 +73,10 @@ OpenROAD flow. Rows in bold miss their limit or have no figure, and each stands 
 Corners: tt is 1.8 V and 27 C, ss_hot 1.7 V and 85 C, ss_cold 1.7 V and 0 C, ff_cold 1.9 V
 and 0 C. The noise rows run at 85 C at each of their corners. At tt, ss_hot and ff_cold every
 staircase level, each at the centre of its code, reads its ideal code, and at ss_cold 11 of
-the 20 read one code high. The settling bench's inputs leave residues near both ends of the
-range and mid-range (0.9 V to 1.02 V). The converter's input-referred offset comes from the
+the 20 read one code high. The settling figures hold for the settling bench's inputs, whose
+residues end near both ends of the range and mid-range (0.9 V to 1.02 V). With them the row
+also holds at every crossing of 1.7 V and 1.9 V with 0 C and 85 C at tt, ss and ff, and
+misses at sf, 0 C, 1.7 V (8.3 mV, `signoff/pending`). The converter's input-referred offset comes from the
 rest point of the ring amplifiers and the charge of the summing-node and auto-zero switches
 (row stage_offset). The stage gain error misses only at ff_cold (0.278 %). Power at 5 MS/s is
 1.09 mW at tt, 0.70 mW at ss_hot, 0.37 mW at ss_cold and 2.04 mW at ff_cold, from the same
