@@ -44,6 +44,13 @@ composed deck at the corner's supply, ended with exit status 0 in 32.0 minutes o
 and 211 CPU-minutes (user 208.7, system 1.9), with the same verdicts, the planted faults
 caught, and every figure but the model's the same as in the run of 5a422d7.
 
+``.ci/run`` on a fresh clone of commit 0a54932, which changes only documents after f0b6253,
+ended with exit status 0 in 25.6 minutes of wall time and 175 CPU-minutes (user 173.5, system
+1.6) on an otherwise idle machine, with every figure the same as in the run of f0b6253. No run
+since the code-edge staircase and the settling row at ff, 85 C, 1.9 V were added has come under
+the 150 CPU-minutes that CI must come under, and nothing has been done yet to make the decks
+leaner; those rows cost about 14 CPU-minutes of it.
+
 The ``make test`` of 2026-12-21 on commit 11a0333 took 61.3 minutes of wall time and 355
 CPU-minutes (user 352.8, system 2.3, from ``/usr/bin/time``). For its last 16 minutes, while
 the converter's planted faults ran, a clean-clone ``.ci/run`` shared the machine with it. That

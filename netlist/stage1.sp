@@ -33,8 +33,9 @@ xsp sum pse_n vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 * second-stage current is large (ff, 85 C). Together they narrow the spread of the output
 * stage's rest current over the corners: less of it at ss, 0 C, where the drawn stage rang when
 * its residue ended mid-range, and more at ff, 85 C, where its residue crept near 0.3 V.
-* waz = 1 um: the auto-zero NMOS's charge then cancels its PMOS's on g, which had left stage 1's
-* residue 4 mV to 6 mV low at tt, 85 C, 1.7 V, half of the converter's offset there.
+* waz = 0.7 um: the auto-zero NMOS's charge cancels part of its PMOS's on g, which had left
+* stage 1's residue 4 mV to 6 mV low at tt, 85 C, 1.7 V. Wider ones moved stage 6's inputs in
+* the stage deck beyond its range and so raised its fitted gain error.
 xamp sum out pse pse_n pa pa_n g v1 vcp vcn x vdd vss ringamp wi=4 wo=4 w2=2.25 wbn=1.26 waz=0.7
 
 * feedback switch, closed while amplifying
