@@ -51,6 +51,13 @@ since the code-edge staircase and the settling row at ff, 85 C, 1.9 V were added
 the 150 CPU-minutes that CI must come under, and nothing has been done yet to make the decks
 leaner; those rows cost about 14 CPU-minutes of it.
 
+``.ci/run`` on a fresh clone of commit 79ee983, which adds that record and corrects a comment,
+ended with exit status 0 in 17.1 minutes of wall time and 112 CPU-minutes (user 110.5, system
+1.2), with every figure and verdict the same as in the run of 0a54932. The machine was idle in
+both runs as far as could be seen, and the same work took 63 CPU-minutes less; the cause of
+that spread was not found, so one run under 150 CPU-minutes does not show that CI stays under
+it.
+
 The ``make test`` of 2026-12-21 on commit 11a0333 took 61.3 minutes of wall time and 355
 CPU-minutes (user 352.8, system 2.3, from ``/usr/bin/time``). For its last 16 minutes, while
 the converter's planted faults ran, a clean-clone ``.ci/run`` shared the machine with it. That
